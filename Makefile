@@ -1,0 +1,39 @@
+PYTHON ?= python3
+CONFIG := signoff/athel.toml
+CORNER ?= tt
+VVP := build/ctrl/athel_ctrl_cosim.vvp
+RTL := rtl/athel_ctrl.sv rtl/athel_ctrl_cosim.sv
+
+.PHONY: all test check fivecode memory budget signoff pending clean
+
+all: $(VVP)
+
+$(VVP): $(RTL)
+	mkdir -p $(dir $@)
+	iverilog -g2012 -s athel_ctrl_cosim -o $@ $(RTL)
+
+test: all
+	$(PYTHON) -m pytest -q tests
+
+check: test
+	@echo "== pending (signoff/pending)"
+	@cat signoff/pending
+	signoff run $(CONFIG)
+
+fivecode: all
+	signoff sim $(CONFIG) fivecode --corner $(CORNER)
+
+memory: all
+	signoff sim $(CONFIG) memory --corner $(CORNER) | tee runs/memory_$(CORNER).log
+
+budget:
+	$(PYTHON) -m model.budget
+
+signoff: all
+	signoff run $(CONFIG)
+
+pending:
+	@cat signoff/pending
+
+clean:
+	rm -rf build
