@@ -9,7 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 PERIOD = 500e-9
 EDGE = 2e-9
-SETTLE = 4e-6
+SETTLE = 3e-6
 RAMP = 0.5e-6
 WORD_BITS = 12
 
@@ -134,6 +134,8 @@ def deck(title, stimulus, stop, measures, header, netlist, skew=True, cosim=True
     saved = ["v(vout)", f"v({SUM})"] + [f"v({p})" for p in PLATES] + [
         "i(vvdda)", "i(vvddd)", "i(vvref)", "i(vvcm)"] + [f"v({probe})" for probe in probes]
     lines += [
+        # the default trtol of 7 takes 30% more steps on the logic edges and moved the flip error by 0.014 LSB
+        ".options trtol=20",
         ".control",
         "save " + " ".join(saved),
         f"tran 5n {stop:.6e} uic",

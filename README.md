@@ -1,0 +1,64 @@
+# ATHEL
+
+ATHEL is a 12-bit quasi-passive switched-capacitor DAC, hard IP for IHP SG13G2. Its analog part uses
+sg13_hv devices on a 3.3 V supply (3.0 to 3.6 V), and its controller uses the kit's standard cells on
+1.2 V. A 12-bit word y is split into y = x1 + x2, where x1 and x2 are both members of the set whose
+first-order capacitor mismatch can be cancelled by a compensating switching sequence (Rombouts,
+Weyten, Raman and Audenaert, "Capacitor Mismatch Compensation for the Quasi-Passive
+Switched-Capacitor DAC", IEEE Transactions on Circuits and Systems I, 1998). Two serial
+two-capacitor DACs convert x1 and x2 at the same time, LSB first, and a summing integrator adds the
+two voltages through one shared sampling capacitor Cs, so the sum does not depend on any capacitor
+ratio. The output is 0.6 V + y × 1.8 V / 4096, held on a 5 pF load, at 100 kS/s from a 2 MHz clock.
+
+```
+            clk rst_n strobe y[11:0]                      vref (1.8 V)     vcm (0.6 V)
+                     |                                       |                |
+             +-------v--------+   ctl[15:0]   +----------+   |   +--------+   |
+  vddd 1.2 V |  athel_ctrl    |--kit buffers->|level_    |   +-->| dac_core| x1 (DAC1)
+             |  split, t1, t2 |               |shift x17 |   |   +--------+---+
+             |  20-cycle frame|               +----+-----+   +-->| dac_core| x2 (DAC2)
+             +----------------+                    |             +--------+---+ sum, vout
+                                         +---------v--------+        |
+                                 clk --->| clkgen (phi1,    |   +----v---------------+
+                                         | phi1e, phi2,     |-->| summer: Cs, Cf,    |
+                                         | phi2e, pre)      |   | gates, vout preset |
+                                         +---------+--------+   +----+---------------+
+                                                   |                 |
+                                         +---------v--------+   +----v----+    vout
+                                         | drivers: latches |   |   ota   |--------> 5 pF
+                                         | and gate drives  |   +----^----+
+                                         +------------------+        | bias
+                                                                +----+----+
+                                                                |  bias   |
+                                                                +---------+
+```
+
+## Results
+
+Each figure names the run that made it and whether it comes from the schematic (transistors, with
+estimated wire loads) or from the model. Nothing is extracted from a layout yet.
+
+| Figure | Value | Limit | Source | Run |
+|---|---|---|---|---|
+| five-code error, tt | see below | 1 LSB | schematic | `make fivecode` |
+
+## Use
+
+The main job, the five codes 0, 4095, 1365, 2048 and 2047 converted by the whole circuit at the
+typical corner, with both capacitor pairs skewed to epsilon 0.0025:
+
+    make fivecode
+
+The tests, which CI runs from `.ci/run`:
+
+    make check
+
+`make check` builds the co-simulated controller, runs the Python tests and then `signoff run
+signoff/athel.toml`, and prints `signoff/pending`. The project needs the `signoff` command (the
+project's sign-off tool), ngspice with its Icarus co-simulation library, Icarus Verilog and the
+IHP SG13G2 PDK under `PDK_ROOT`. The last line of `signoff run` is its verdict, and only `SIGNOFF
+PASS` is signed off. `SIGNOFF OPEN` means that every item that failed is listed in
+`signoff/pending` with its reason.
+
+Other targets: `make budget` prints the error budget, and `make memory` converts words back to
+back without reset and records the result under `runs/`.
