@@ -87,10 +87,10 @@ class Stimulus:
         return lines
 
 
-def clock_source(high_times=None):
+def clock_source(high_times=None, start=SETTLE):
     """2 MHz clk through 50 ohm; high_times stretches chosen cycles' high phase."""
     if not high_times:
-        return [f"vclk clk_s 0 pulse(0 {{vddd}} {SETTLE - EDGE / 2:.6e} {EDGE:.3e} {EDGE:.3e} "
+        return [f"vclk clk_s 0 pulse(0 {{vddd}} {start - EDGE / 2:.6e} {EDGE:.3e} {EDGE:.3e} "
                 f"{PERIOD / 2 - EDGE:.6e} {PERIOD:.6e})", "rclk clk_s clk 50"]
     points = [(0.0, 0)]
     time = SETTLE
@@ -103,7 +103,17 @@ def clock_source(high_times=None):
     return [f"vclk clk_s 0 pwl({text})", "rclk clk_s clk 50"]
 
 
-def deck(title, stimulus, stop, measures, header, netlist, skew=True, cosim=True, clock=None, probes=()):
+def supply_ramps(vdda_start=0.0, vddd_start=0.0, ramp=None):
+    ramp = ramp or RAMP
+    return {
+        "vdda": (vdda_start, ramp, "{vdd}"),
+        "vddd": (vddd_start, ramp, "{vddd}"),
+    }
+
+
+def deck(title, stimulus, stop, measures, header, netlist, skew=True, cosim=True, clock=None, probes=(),
+         supplies=None):
+    supplies = supplies or supply_ramps()
     controller = ""
     if cosim:
         controller = (ROOT / "benches" / "ctrl_cosim.inc").read_text().replace("$ROOT", str(ROOT))
@@ -117,8 +127,10 @@ def deck(title, stimulus, stop, measures, header, netlist, skew=True, cosim=True
         controller,
         f"xdut vdda vddd 0 vref vcm vout clk {controls} athel_analog",
         # every node starts at 0 and the supplies ramp, so no latch is left at a false operating point
-        f"vvdda vdda 0 pwl(0 0 {RAMP:.3e} {{vdd}})",
-        f"vvddd vddd 0 pwl(0 0 {RAMP:.3e} {{vddd}})",
+    ]
+    for name, (start, ramp, level) in supplies.items():
+        lines.append(f"vv{name} {name} 0 pwl(0 0 {start:.4e} 0 {start + ramp:.4e} {level})")
+    lines += [
         f"vvref vref_s 0 pwl(0 0 {RAMP:.3e} 1.8)",
         "rvref vref_s vref 100",
         f"vvcm vcm_s 0 pwl(0 0 {RAMP:.3e} 0.6)",

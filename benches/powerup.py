@@ -1,0 +1,76 @@
+"""Whole circuit from every node at 0, one supply 20 us after the other, in both orders."""
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from benches.athel_bench import PERIOD, Stimulus, clock_source, deck, require, run, supply_ramps
+
+FIRST = 1e-6
+LATER = 21e-6
+RAMP = 10e-6
+CYCLES = 4
+CHARGING = [f"xdut.g_{dac}_{gate}" for dac in ("d1", "d2") for gate in ("c1ref", "c1gnd", "c2ref", "c2gnd")]
+
+
+def measures(later_supply, stop):
+    # static window: the first supply has settled, the later one has not started
+    begin, end = FIRST + RAMP + 1e-6, LATER
+    wanted = [
+        ("vref_absent", f"avg i(vvref) from={begin:.4e} to={end:.4e}"),
+        ("vcm_absent", f"avg i(vvcm) from={begin:.4e} to={end:.4e}"),
+        ("later_full", f"find v({later_supply}) at={stop:.4e}"),
+        ("later_level", "= 0.9 * later_full"),
+        ("later_90", f"when v({later_supply})=$&later_level rise=1"),
+        ("core_end", f"find v(xdut.xbias.nr) at={LATER + RAMP + 1e-6 + CYCLES * PERIOD:.4e}"),
+        ("core_half", "= core_end / 2"),
+        ("core_up", "when v(xdut.xbias.nr)=$&core_half rise=last"),
+    ]
+    for index, gate in enumerate(CHARGING):
+        wanted.append((f"gate_{index}", f"max v({gate}) from={begin:.4e} to={end:.4e}"))
+    return wanted
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not folder or not header or not netlist:
+        raise SystemExit("powerup: run it through signoff, which names the corner header and the cells")
+
+    figures = {"vref": 0.0, "vcm": 0.0, "start": 0.0, "gate": 0.0}
+    cpu_total = 0.0
+    for label, vdda_start, vddd_start, later in (("vdda_first", FIRST, LATER, "vddd"),
+                                                 ("vddd_first", LATER, FIRST, "vdda")):
+        clock_start = LATER + RAMP + 1e-6
+        stop = clock_start + CYCLES * PERIOD
+        text = deck(f"athel power-up, {label.replace('_', ' ')}", Stimulus(), stop, measures(later, stop),
+                    header, netlist, skew=False, clock=clock_source(start=clock_start),
+                    supplies=supply_ramps(vdda_start, vddd_start, RAMP), probes=["vdda", "vddd", "xdut.xbias.nr"] + CHARGING)
+        values, cpu = run(text, Path(folder) / label, "powerup")
+        cpu_total += cpu
+        names = ["vref_absent", "vcm_absent", "later_90", "core_end", "core_up"]
+        vref, vcm, later_90, core_end, core_up = require(values, names, "the power-up run")
+        gates = require(values, [f"gate_{index}" for index in range(len(CHARGING))], "the power-up run")
+        if not 0.04 < core_end < 0.15:
+            raise SystemExit(f"powerup: the beta multiplier is not running in {label} ({core_end:.3f} V on its resistor)")
+        start = max(0.0, core_up - later_90) * 1e6
+        print(f"{label}_vref_ua = {abs(vref) * 1e6:.4f}")
+        print(f"{label}_vcm_ua = {abs(vcm) * 1e6:.4f}")
+        print(f"{label}_start_us = {start:.3f}")
+        figures["vref"] = max(figures["vref"], abs(vref) * 1e6)
+        figures["vcm"] = max(figures["vcm"], abs(vcm) * 1e6)
+        figures["start"] = max(figures["start"], start)
+        figures["gate"] = max(figures["gate"], max(gates))
+
+    print(f"vref_absent_ua = {figures['vref']:.4f}")
+    print(f"vcm_absent_ua = {figures['vcm']:.4f}")
+    print(f"charging_gate_absent_v = {figures['gate']:.4f}")
+    print(f"start_later_us = {figures['start']:.3f}")
+    print(f"cpu_s = {cpu_total:.1f}")
+
+
+if __name__ == "__main__":
+    main()

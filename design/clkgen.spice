@@ -1,0 +1,116 @@
+.subckt clkgen clk phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb pre preb vdda vss
+
+* clock input buffer
+Xclk_bar clkb clk vdda vss clkgen_inv
+Xclk_buf ck clkb vdda vss clkgen_inv
+Xck_bar ckb ck vdda vss clkgen_inv
+
+* early-edge delay
+Xck_delay ck ckdelay vdda vss clkgen_delay_early
+Xckb_delay ckb ckbdelay vdda vss clkgen_delay_early
+
+* non-overlap feedback
+Xphi1_delay phi1 phi1delay vdda vss clkgen_delay_gap
+Xphi2_delay phi2 phi2delay vdda vss clkgen_delay_gap
+Xready1 ready1 phi2 phi2delay vdda vss clkgen_nor2
+Xready2 ready2 phi1 phi1delay vdda vss clkgen_nor2
+
+* phase gates
+Xgate1e gate1e ck ready1 vdda vss clkgen_nand2
+Xgate1 gate1 ckdelay ready1 vdda vss clkgen_nand2
+Xgate2e gate2e ckb ready2 vdda vss clkgen_nand2
+Xgate2 gate2 ckbdelay ready2 vdda vss clkgen_nand2
+
+* phase outputs, both polarities
+Xphi1e phi1e gate1e vdda vss clkgen_drive
+Xphi1e_bar phi1e_mid gate1e vdda vss clkgen_inv
+Xphi1eb phi1eb phi1e_mid vdda vss clkgen_drive
+Xphi1 phi1 gate1 vdda vss clkgen_drive
+Xphi1_bar phi1_mid gate1 vdda vss clkgen_inv
+Xphi1b phi1b phi1_mid vdda vss clkgen_drive
+Xphi2e phi2e gate2e vdda vss clkgen_drive
+Xphi2e_bar phi2e_mid gate2e vdda vss clkgen_inv
+Xphi2eb phi2eb phi2e_mid vdda vss clkgen_drive
+Xphi2 phi2 gate2 vdda vss clkgen_drive
+Xphi2_bar phi2_mid gate2 vdda vss clkgen_inv
+Xphi2b phi2b phi2_mid vdda vss clkgen_drive
+
+* preset window
+* pre is taken straight from ready1 in one stage, so that it falls before phi1 can rise
+Xpre pre ckb phi2 ready1 vdda vss clkgen_nor3
+Xpreb preb pre vdda vss clkgen_inv
+
+* estimated wire loads across the driver block
+Cwire_phi1 phi1 vss 30f
+Cwire_phi1b phi1b vss 30f
+Cwire_phi1e phi1e vss 30f
+Cwire_phi1eb phi1eb vss 30f
+Cwire_phi2 phi2 vss 30f
+Cwire_phi2b phi2b vss 30f
+Cwire_phi2e phi2e vss 30f
+Cwire_phi2eb phi2eb vss 30f
+Cwire_pre pre vss 15f
+Cwire_preb preb vss 15f
+.ends
+
+.subckt clkgen_inv out in vdda vss
+XP out in vdda vdda sg13_hv_pmos w=0.6u l=0.4u ng=1 m=1 ; twice the nmos for a mid-rail trip point
+XN out in vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1 ; near minimum, light internal loads
+.ends
+
+.subckt clkgen_nand2 out a b vdda vss
+XPA out a vdda vdda sg13_hv_pmos w=0.6u l=0.4u ng=1 m=1 ; one pmos pulls up, as strong as the inverter
+XPB out b vdda vdda sg13_hv_pmos w=0.6u l=0.4u ng=1 m=1 ; same as XPA
+XNA out a mid vss sg13_hv_nmos w=0.6u l=0.45u ng=1 m=1 ; doubled for the two-high stack
+XNB mid b vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1 m=1 ; same as XNA
+.ends
+
+.subckt clkgen_nor2 out a b vdda vss
+XPA mid a vdda vdda sg13_hv_pmos w=1.2u l=0.4u ng=1 m=1 ; doubled for the two-high stack
+XPB out b mid vdda sg13_hv_pmos w=1.2u l=0.4u ng=1 m=1 ; same as XPA
+XNA out a vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1 ; one nmos pulls down, as the inverter
+XNB out b vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1 ; same as XNA
+.ends
+
+.subckt clkgen_nor3 out a b c vdda vss
+XPA mid1 a vdda vdda sg13_hv_pmos w=3.6u l=0.4u ng=1 m=1 ; three-high stack that drives pre and its wire directly
+XPB mid2 b mid1 vdda sg13_hv_pmos w=3.6u l=0.4u ng=1 m=1 ; same as XPA
+XPC out c mid2 vdda sg13_hv_pmos w=3.6u l=0.4u ng=1 m=1 ; same as XPA
+XNA out a vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1 m=1 ; pre falls within about a gate delay of ready1
+XNB out b vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1 m=1 ; same as XNA
+XNC out c vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1 m=1 ; same as XNA
+.ends
+
+.subckt clkgen_drive out in vdda vss
+XP out in vdda vdda sg13_hv_pmos w=4.0u l=0.4u ng=2 m=1 ; edges of about 1 ns into the driver gates and 30 fF of wire
+XN out in vss vss sg13_hv_nmos w=2.0u l=0.45u ng=1 m=1 ; half the pmos width for equal edges
+.ends
+
+.subckt clkgen_slow_early out in vdda vss
+XP out in vdda vdda sg13_hv_pmos w=0.3u l=3.4u ng=1 m=1 ; long channel sets about 2 ns a stage, 9 ns over four at tt
+XN out in vss vss sg13_hv_nmos w=0.3u l=4.5u ng=1 m=1 ; longer than the pmos to even the two edges
+.ends
+
+.subckt clkgen_slow_gap out in vdda vss
+XP out in vdda vdda sg13_hv_pmos w=0.3u l=4.5u ng=1 m=1 ; longer than the early stage, for a 16 ns gap at tt
+XN out in vss vss sg13_hv_nmos w=0.3u l=6.1u ng=1 m=1 ; longer than the pmos to even the two edges
+.ends
+
+.subckt clkgen_delay_early in out vdda vss
+* the two plain inverters square the slow edges, so the phase gates see no long crowbar current
+X1 n1 in vdda vss clkgen_slow_early
+X2 n2 n1 vdda vss clkgen_slow_early
+X3 n3 n2 vdda vss clkgen_slow_early
+X4 n4 n3 vdda vss clkgen_slow_early
+X5 n5 n4 vdda vss clkgen_inv
+X6 out n5 vdda vss clkgen_inv
+.ends
+
+.subckt clkgen_delay_gap in out vdda vss
+X1 n1 in vdda vss clkgen_slow_gap
+X2 n2 n1 vdda vss clkgen_slow_gap
+X3 n3 n2 vdda vss clkgen_slow_gap
+X4 n4 n3 vdda vss clkgen_slow_gap
+X5 n5 n4 vdda vss clkgen_inv
+X6 out n5 vdda vss clkgen_inv
+.ends
