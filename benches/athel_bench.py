@@ -104,10 +104,13 @@ def clock_source(high_times=None, start=SETTLE):
 
 
 def supply_ramps(vdda_start=0.0, vddd_start=0.0, ramp=None):
+    """Supplies and references; vref and vcm are made on the analog supply, so they follow vdda."""
     ramp = ramp or RAMP
     return {
         "vdda": (vdda_start, ramp, "{vdd}"),
         "vddd": (vddd_start, ramp, "{vddd}"),
+        "vref_s": (vdda_start, ramp, "1.8"),
+        "vcm_s": (vdda_start, ramp, "0.6"),
     }
 
 
@@ -129,11 +132,10 @@ def deck(title, stimulus, stop, measures, header, netlist, skew=True, cosim=True
         # every node starts at 0 and the supplies ramp, so no latch is left at a false operating point
     ]
     for name, (start, ramp, level) in supplies.items():
-        lines.append(f"vv{name} {name} 0 pwl(0 0 {start:.4e} 0 {start + ramp:.4e} {level})")
+        hold = f"{start:.4e} 0 " if start > 0 else ""
+        lines.append(f"v{name.replace('_s', '')} {name} 0 pwl(0 0 {hold}{start + ramp:.4e} {level})")
     lines += [
-        f"vvref vref_s 0 pwl(0 0 {RAMP:.3e} 1.8)",
         "rvref vref_s vref 100",
-        f"vvcm vcm_s 0 pwl(0 0 {RAMP:.3e} 0.6)",
         "rvcm vcm_s vcm 100",
         "cload vout 0 5p",
     ]
@@ -150,7 +152,7 @@ def deck(title, stimulus, stop, measures, header, netlist, skew=True, cosim=True
         ".options trtol=20",
         ".control",
         "save " + " ".join(saved),
-        f"tran 5n {stop:.6e} uic",
+        f"tran 20n {stop:.6e} uic",
     ]
     for name, text in measures:
         if text.startswith("= "):

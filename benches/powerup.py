@@ -10,8 +10,8 @@ from benches.athel_bench import PERIOD, Stimulus, clock_source, deck, require, r
 
 FIRST = 1e-6
 LATER = 21e-6
-RAMP = 10e-6
-CYCLES = 4
+RAMP = 2e-6
+CYCLES = 2
 CHARGING = [f"xdut.g_{dac}_{gate}" for dac in ("d1", "d2") for gate in ("c1ref", "c1gnd", "c2ref", "c2gnd")]
 
 

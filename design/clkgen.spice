@@ -86,31 +86,17 @@ XP out in vdda vdda sg13_hv_pmos w=4.0u l=0.4u ng=2 m=1 ; edges of about 1 ns in
 XN out in vss vss sg13_hv_nmos w=2.0u l=0.45u ng=1 m=1 ; half the pmos width for equal edges
 .ends
 
-.subckt clkgen_slow_early out in vdda vss
-XP out in vdda vdda sg13_hv_pmos w=0.3u l=3.4u ng=1 m=1 ; long channel sets about 2 ns a stage, 9 ns over four at tt
-XN out in vss vss sg13_hv_nmos w=0.3u l=4.5u ng=1 m=1 ; longer than the pmos to even the two edges
-.ends
-
-.subckt clkgen_slow_gap out in vdda vss
-XP out in vdda vdda sg13_hv_pmos w=0.3u l=4.5u ng=1 m=1 ; longer than the early stage, for a 16 ns gap at tt
-XN out in vss vss sg13_hv_nmos w=0.3u l=6.1u ng=1 m=1 ; longer than the pmos to even the two edges
-.ends
-
 .subckt clkgen_delay_early in out vdda vss
-* the two plain inverters square the slow edges, so the phase gates see no long crowbar current
-X1 n1 in vdda vss clkgen_slow_early
-X2 n2 n1 vdda vss clkgen_slow_early
-X3 n3 n2 vdda vss clkgen_slow_early
-X4 n4 n3 vdda vss clkgen_slow_early
-X5 n5 n4 vdda vss clkgen_inv
-X6 out n5 vdda vss clkgen_inv
+* one rc ramp and two inverters; a chain of slow inverters took four times the simulation steps
+XR in ramp vss rppd w=0.5u l=115u ; 60 kohm, with the cap 9 ns to mid-rail at tt
+XC ramp vss cap_cmim w=11.3u l=11.3u ; 190 fF, tracks the resistor only loosely, so 7 to 13 ns over the corners
+X1 n1 ramp vdda vss clkgen_inv
+X2 out n1 vdda vss clkgen_inv
 .ends
 
 .subckt clkgen_delay_gap in out vdda vss
-X1 n1 in vdda vss clkgen_slow_gap
-X2 n2 n1 vdda vss clkgen_slow_gap
-X3 n3 n2 vdda vss clkgen_slow_gap
-X4 n4 n3 vdda vss clkgen_slow_gap
-X5 n5 n4 vdda vss clkgen_inv
-X6 out n5 vdda vss clkgen_inv
+XR in ramp vss rppd w=0.5u l=231u ; 120 kohm, 17 ns to mid-rail at tt
+XC ramp vss cap_cmim w=11.3u l=11.3u ; as in the early delay
+X1 n1 ramp vdda vss clkgen_inv
+X2 out n1 vdda vss clkgen_inv
 .ends

@@ -24,7 +24,10 @@ XNO out set vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1 ; half the pmos width f
 XPOB outb reset vdda vdda sg13_hv_pmos w=1.0u l=0.4u ng=1 m=1 ; matches XPO
 XNOB outb reset vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1 ; matches XNO
 
-* estimated wire loads to the driver latches
+* estimated wire loads; the core nodes need theirs too, or the solver stalls on their 10 ps edges
 Cwire_out out vss 10f
 Cwire_outb outb vss 2f
+Cwire_set set vss 3f
+Cwire_reset reset vss 3f
+Cwire_inb inb vss 2f
 .ends

@@ -12,3 +12,76 @@ gm/Id 20, and several LSB at gm/Id 15. The cause is that slewing takes 129 ns of
 linear part has only about six time constants. A tail of 158 uA at typical settles to 0.2 LSB and
 keeps the total at 0.43 mA, inside the 0.45 mA limit, so the OTA is sized near that tail with its
 input pair in moderate inversion.
+
+Controller cell count
+---------------------
+
+The first controller stepped the greedy switching vector with a 13-bit running error sum, three
+bits per clock, and came to 1053 kit cells against a limit of 1000. For every member of the
+compensated set the running sum is always one of 0, r, r - 2^i, 2r and 2(r - 2^i), where r is the
+word below bit i, so a five-state machine replaces the adders. The controller is now 506 kit cells,
+and the tests show that the state machine equals the greedy vector on every member for N = 1 to 8.
+
+Missing co-simulation file
+--------------------------
+
+When the compiled controller is missing, d_cosim only warns ("Unable to open input file") and the
+transient runs on with undriven outputs. The whole-circuit benches now fail on that message.
+
+Folding-node capacitance in the OTA
+-----------------------------------
+
+Wide and long nmos cascodes (300/2 um) put about 1.9 pF on each folding node, which left 57.6
+degrees of phase margin and 122 uV of output noise. They were cut to 150/1 um and the sink
+degeneration raised to 150 mV, for at least 64 degrees and 3 dB less gain.
+
+OTA gain
+--------
+
+The folded cascode reaches 64 to 79 dB over 0.6 to 2.4 V against the 85 dB of the error budget.
+The folding node sits near 0.3 V, below an nmos threshold, so a plain booster on the nmos cascodes
+has no headroom, and a folded booster fast enough for the 25 MHz hold loop costs tens of uA. This
+stays open.
+
+Loop and noise decks without a DC path
+--------------------------------------
+
+The loop deck's operating point failed because open gates leave capacitor plates floating, and
+100 Gohm resistors let the off-switch leakage pull vout to vcm. The decks use rshunt of 1e12 and a
+1 GH choke with a 0.9 V source to fix vout at 1.5 V for the operating point.
+
+Noise of OSDI devices
+---------------------
+
+In this ngspice the per-device noise totals of OSDI models are not the sum of their sources (35
+against 2.4 uV in one case), so the noise bench sums the per-source vectors and checks that they
+add up to the integrated total.
+
+Level shifter state without vddd
+--------------------------------
+
+A cross-coupled level shifter keeps any state when both of its inputs are at 0. A clamp node, held
+up by the leakage of a wide off pmos and its coupling to vdda and pulled down by a long nmos gated
+by vddd, pulls the reset side low while vddd is absent, with no static current.
+
+Level shifter core nodes
+------------------------
+
+The shifter's cross-coupled nodes had no capacitance of their own and fell in about 10 ps, and
+ngspice stopped there with "timestep too small" at clock edges at several corners. The nodes now
+carry their estimated wire loads of 2 to 3 fF.
+
+Delay chains in the clock generator
+-----------------------------------
+
+The early-edge and gap delays were first chains of four long-channel inverters and two plain ones.
+Each clock edge then passed through about 30 staggered transitions, and the clock generator alone
+took about 800 simulation steps per cycle. Each delay is now one rppd and cap_cmim ramp read by two
+inverters: gap 16 to 24 ns and early edge 8 to 12.5 ns over the four corners.
+
+Reference current without vdda
+-------------------------------
+
+With vddd first and vref applied while vdda was still at 0, 5.7 mA flowed from vref into the
+unpowered n-wells through the reference gates' pmos junctions. vref and vcm must not be applied
+before vdda, and the power-up bench now ramps them with vdda.

@@ -33,6 +33,42 @@ ratio. The output is 0.6 V + y × 1.8 V / 4096, held on a 5 pF load, at 100 kS/s
                                                                 +---------+
 ```
 
+## Ports
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| vdda | supply | 3.3 V (3.0 to 3.6 V) | analog supply, sg13_hv devices only |
+| vddd | supply | 1.2 V (1.08 to 1.32 V) | controller supply, kit standard cells |
+| vss | ground | 0 V | one ground for both domains |
+| vref | input | 1.8 V | DAC reference and output preset |
+| vcm | input | 0.6 V | integrator reference and output offset |
+| vout | output | 0.6 to 2.4 V | 0.6 V + y × 1.8 V / 4096 into 5 pF, valid in the 18 hold cycles |
+| clk | input | vddd | 2 MHz, 50% duty |
+| rst_n | input | vddd | asynchronous reset, released synchronously |
+| strobe | input | vddd | one clk cycle wide, latches y at the rising edge |
+| y[11:0] | input | vddd | word to convert |
+
+## Operation
+
+A conversion frame is 20 clock cycles, numbered from the strobe. phi1 is active while clk is high and
+phi2 while clk is low.
+
+| Cycles | phi1 | phi2 |
+|---|---|---|
+| 0 to 4 | y is latched, split into x1 (the smaller member) and x2, and both switching vectors are computed | previous output held |
+| 5 | C1 and C2 of both DACs cleared to vss | S1 closed |
+| 6 to 17 | bit i = cycle - 6, LSB first: C1 (t = +1) or C2 (t = -1) charged to vref or vss, S* opened early on phi1e | S1 shares the charge |
+| 18 | h1: vout and Cs preset to vref in the gap before phi1, DAC1 flipped around the OTA, Cs samples vout, Cf reset | h2: Cs transferred onto Cf |
+| 19 | h3: preset, DAC2 flipped, Cs samples | h4: Cs added onto Cf, vout = vcm + (Cs/Cf)(V1 + V2) |
+
+Without a new strobe, a refresh frame starts 20 cycles after the last one and converts the held
+word again. A strobe inside a frame latches y for the next frame.
+
+The controller (rtl/athel_ctrl.sv) drives 16 switch enables. Each passes a kit buffer, a level
+shifter and a latch that is transparent only in the opposite phase. The phi1 enables are launched by
+falling-edge registers in the middle of the previous cycle, and the phi2 enables at the rising edge
+of their own cycle, so no enable changes near the edge that closes its latch.
+
 ## Results
 
 Each figure names the run that made it and whether it comes from the schematic (transistors, with
