@@ -9,7 +9,10 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 PERIOD = 500e-9
 EDGE = 2e-9
-SETTLE = 3e-6
+# pin and wire load on each digital input; 50 ohm into a bare gate makes a 0.1 ps pole that
+# stops ngspice with 'timestep too small'
+PIN_LOAD = "20f"
+SETTLE = 2e-6
 RAMP = 0.5e-6
 WORD_BITS = 12
 
@@ -84,6 +87,7 @@ class Stimulus:
             text = " ".join(f"{t:.6e} {{vddd*{v}}}" for t, v in points)
             lines.append(f"v{name} {name}_s 0 pwl({text})")
             lines.append(f"r{name} {name}_s {name} 50")
+            lines.append(f"c{name} {name} 0 {PIN_LOAD}")
         return lines
 
 
@@ -91,7 +95,7 @@ def clock_source(high_times=None, start=SETTLE):
     """2 MHz clk through 50 ohm; high_times stretches chosen cycles' high phase."""
     if not high_times:
         return [f"vclk clk_s 0 pulse(0 {{vddd}} {start - EDGE / 2:.6e} {EDGE:.3e} {EDGE:.3e} "
-                f"{PERIOD / 2 - EDGE:.6e} {PERIOD:.6e})", "rclk clk_s clk 50"]
+                f"{PERIOD / 2 - EDGE:.6e} {PERIOD:.6e})", "rclk clk_s clk 50", f"cclk clk 0 {PIN_LOAD}"]
     points = [(0.0, 0)]
     time = SETTLE
     for cycle in range(max(high_times) + 4):
@@ -100,7 +104,7 @@ def clock_source(high_times=None, start=SETTLE):
                    (time + high + EDGE / 2, 0)]
         time += high + PERIOD / 2
     text = " ".join(f"{t:.6e} {{vddd*{v}}}" for t, v in points)
-    return [f"vclk clk_s 0 pwl({text})", "rclk clk_s clk 50"]
+    return [f"vclk clk_s 0 pwl({text})", "rclk clk_s clk 50", f"cclk clk 0 {PIN_LOAD}"]
 
 
 def supply_ramps(vdda_start=0.0, vddd_start=0.0, ramp=None):

@@ -1,4 +1,4 @@
-"""One h1 flip from the preset: the output's distance from its settled value at the phi1e edge."""
+"""The h1 and h3 flips from the preset: the output's distance from its settled value at the phi1e edge."""
 
 import os
 import sys
@@ -6,29 +6,42 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches.athel_bench import PERIOD, SETTLE, Stimulus, clock_source, deck, require, run
+from benches.athel_bench import PERIOD, SETTLE, Stimulus, clock_edge, clock_source, deck, require, run
 from model.endpoint import IDEAL_LSB
 
-ENABLES = {"d1_c1ref": 0, "d1_c1gnd": 1, "d1_c2ref": 2, "d1_c2gnd": 3, "d1_flip": 4,
-           "samp": 10, "cfrst": 11, "pre": 12, "cut": 13, "s1": 14}
-CHARGE = 2
-FLIP = 4
+# 4095 splits as 0 + 4095: h1 flips DAC1 at 0 V, the largest step (1.2 V down from the preset),
+# and h3 flips DAC2 at 1.8 V (0.6 V up)
+WORD = 4095
+STROBE = 4
 LONG_PHASE = 1.25e-6
 
 
-def schedule(level):
-    """DAC1 charged to vref (level 1) or to vss (level 0), then flipped in a stretched phi1."""
-    stimulus = Stimulus([f"ctl{bit}" for bit in range(16)])
-    plates = ("d1_c1ref", "d1_c2ref") if level else ("d1_c1gnd", "d1_c2gnd")
-    for name in plates:
-        stimulus.set(f"ctl{ENABLES[name]}", CHARGE, 1)
-        stimulus.set(f"ctl{ENABLES[name]}", CHARGE + 1, 0)
-    stimulus.set(f"ctl{ENABLES['s1']}", CHARGE, 1)
-    stimulus.set(f"ctl{ENABLES['s1']}", CHARGE + 1, 0)
-    for name in ("d1_flip", "samp", "cfrst", "pre", "cut"):
-        stimulus.set(f"ctl{ENABLES[name]}", FLIP, 1)
-    flip_edge = SETTLE + FLIP * PERIOD
-    return stimulus, flip_edge
+def schedule():
+    stimulus = Stimulus()
+    stimulus.reset(1, 1)
+    stimulus.strobe(STROBE, WORD)
+    h1 = STROBE + 18
+    h3 = h1 + 1
+    h1_edge = clock_edge(h1)
+    h3_edge = h1_edge + LONG_PHASE + PERIOD / 2
+    stop = h3_edge + LONG_PHASE + PERIOD
+    return stimulus, {h1: LONG_PHASE, h3: LONG_PHASE}, (("h1", h1_edge), ("h3", h3_edge)), stop
+
+
+def measures(flips):
+    reference = clock_edge(STROBE + 17)
+    wanted = [
+        ("early_fall", f"when v(xdut.phi1e)=1.5 fall=1 from={reference:.6e} to={reference + PERIOD:.6e}"),
+        ("clk_rise", f"when v(clk)=0.6 rise=1 from={reference - 5e-9:.6e} to={reference + PERIOD / 2:.6e}"),
+        ("lead", "= early_fall - clk_rise"),
+    ]
+    for name, edge in flips:
+        wanted += [
+            (f"{name}_sample", f"= lead + {edge:.6e}"),
+            (f"{name}_at_edge", f"find v(vout) at=$&{name}_sample"),
+            (f"{name}_settled", f"find v(vout) at={edge + LONG_PHASE - 20e-9:.6e}"),
+        ]
+    return wanted
 
 
 def main():
@@ -38,30 +51,20 @@ def main():
     if not folder or not header or not netlist:
         raise SystemExit("flip: run it through signoff, which names the corner header and the cells")
 
+    stimulus, stretched, flips, stop = schedule()
+    values, cpu = run(deck("athel flips from the preset", stimulus, stop, measures(flips), header, netlist,
+                           skew=False, clock=clock_source(stretched), probes=("clk", "xdut.phi1e")),
+                      folder, "flip")
+    lead = require(values, ["lead"], "the flip run")[0]
+    if not PERIOD / 4 < lead < 3 * PERIOD / 4:
+        raise SystemExit(f"flip: phi1e falls {lead * 1e9:.1f} ns after clk rises, far from the falling clk edge")
     errors = {}
-    cpu_total = 0.0
-    for level, label in ((1, "up"), (0, "down")):
-        stimulus, flip_edge = schedule(level)
-        reference = SETTLE + (FLIP - 1) * PERIOD
-        settled = flip_edge + LONG_PHASE - 20e-9
-        wanted = [
-            ("early_fall", f"when v(xdut.phi1e)=1.5 fall=1 from={reference:.6e} to={reference + PERIOD:.6e}"),
-            ("clk_rise", f"when v(clk)=0.6 rise=1 from={reference - 5e-9:.6e} to={reference + PERIOD / 2:.6e}"),
-            ("sample", f"= early_fall - clk_rise + {flip_edge:.6e}"),
-            ("at_edge", "find v(vout) at=$&sample"),
-            ("settled", f"find v(vout) at={settled:.6e}"),
-        ]
-        values, cpu = run(deck(f"athel flip {label}", stimulus, flip_edge + LONG_PHASE + PERIOD, wanted,
-                               header, netlist, skew=False, cosim=False, clock=clock_source({FLIP: LONG_PHASE}),
-                               probes=("clk", "xdut.phi1e")),
-                          Path(folder) / label, "flip")
-        at_edge, settled_value = require(values, ["at_edge", "settled"], "the flip run")
-        errors[label] = (at_edge - settled_value) / IDEAL_LSB
-        cpu_total += cpu
-        print(f"flip_{label}_lsb = {errors[label]:.4f}")
-
+    for name, _ in flips:
+        at_edge, settled = require(values, [f"{name}_at_edge", f"{name}_settled"], "the flip run")
+        errors[name] = (at_edge - settled) / IDEAL_LSB
+        print(f"flip_{name}_lsb = {errors[name]:.4f}")
     print(f"flip_error_lsb = {max(abs(value) for value in errors.values()):.4f}")
-    print(f"cpu_s = {cpu_total:.1f}")
+    print(f"cpu_s = {cpu:.1f}")
 
 
 if __name__ == "__main__":

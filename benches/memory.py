@@ -19,17 +19,18 @@ LIMIT_LSB = 0.1
 
 
 def schedule(words):
+    """The first word only sets the state, so it gets one frame; every later word gets two."""
     stimulus = Stimulus()
     stimulus.reset(1, 1)
     start = 4
     windows = []
-    for word in words:
+    for position, word in enumerate(words):
         stimulus.strobe(start, word)
         first = clock_edge(start + FRAME)
         refresh = clock_edge(start + 2 * FRAME)
         # a frame's output is held from its h4 until the next frame's h1 in cycle 18
         windows.append(((first + PERIOD, first + 16 * PERIOD), (refresh + PERIOD, refresh + 16 * PERIOD)))
-        start += 2 * FRAME
+        start += (2 if position else 1) * FRAME
     return stimulus, windows, clock_edge(start + 17)
 
 
@@ -38,14 +39,14 @@ def convert(index, words, header, netlist, folder):
     wanted = []
     for position, (first, refresh) in enumerate(windows):
         wanted.append((f"first_{position}", f"avg v(vout) from={first[0]:.6e} to={first[1]:.6e}"))
-        wanted.append((f"refresh_{position}", f"avg v(vout) from={refresh[0]:.6e} to={refresh[1]:.6e}"))
+        if position:
+            wanted.append((f"refresh_{position}", f"avg v(vout) from={refresh[0]:.6e} to={refresh[1]:.6e}"))
     values, cpu = run(deck(f"athel memory run {index}", stimulus, stop, wanted, header, netlist),
                       Path(folder) / f"run{index}", "memory")
     rows = []
-    for position, word in enumerate(words):
+    for position, word in enumerate(words[1:], start=1):
         first, refresh = require(values, [f"first_{position}", f"refresh_{position}"], "the memory run")
-        previous = words[position - 1] if position else None
-        rows.append((previous, word, first, refresh, (first - refresh) / IDEAL_LSB))
+        rows.append((words[position - 1], word, first, refresh, (first - refresh) / IDEAL_LSB))
     return rows, cpu
 
 
@@ -67,9 +68,6 @@ def main():
     cpu_total = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     for rows, _ in results:
         for previous, word, first, refresh, difference in rows:
-            if previous is None:
-                print(f"| reset | {word} | {first:.6f} | {refresh:.6f} | {difference:+.3f} |")
-                continue
             worst = max(worst, abs(difference))
             print(f"| {previous} | {word} | {first:.6f} | {refresh:.6f} | {difference:+.3f} |")
     print(f"\nworst difference after a change {worst:.3f} LSB against {LIMIT_LSB} LSB")

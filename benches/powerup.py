@@ -21,10 +21,10 @@ def measures(later_supply, stop):
     wanted = [
         ("vref_absent", f"avg i(vvref) from={begin:.4e} to={end:.4e}"),
         ("vcm_absent", f"avg i(vvcm) from={begin:.4e} to={end:.4e}"),
-        ("later_full", f"find v({later_supply}) at={stop:.4e}"),
+        ("later_full", f"find v({later_supply}) at={stop - 20e-9:.4e}"),
         ("later_level", "= 0.9 * later_full"),
         ("later_90", f"when v({later_supply})=$&later_level rise=1"),
-        ("core_end", f"find v(xdut.xbias.nr) at={LATER + RAMP + 1e-6 + CYCLES * PERIOD:.4e}"),
+        ("core_end", f"find v(xdut.xbias.nr) at={stop - 20e-9:.4e}"),
         ("core_half", "= core_end / 2"),
         ("core_up", "when v(xdut.xbias.nr)=$&core_half rise=last"),
     ]

@@ -85,3 +85,24 @@ Reference current without vdda
 With vddd first and vref applied while vdda was still at 0, 5.7 mA flowed from vref into the
 unpowered n-wells through the reference gates' pmos junctions. vref and vcm must not be applied
 before vdda, and the power-up bench now ramps them with vdda.
+
+Controller outputs driven by sources
+------------------------------------
+
+The first flip bench drove the 16 controller outputs from piecewise-linear sources through 50
+ohm. ngspice stopped with "timestep too small" at phase edges in every variant tried (solver
+options, the clock generator before and after its change, the shifter with and without its core
+loads), each time naming a node of the kit output buffers. The runs with the co-simulated
+controller did not stop there, so the flip bench now converts 4095 (0 + 4095) with the controller
+and stretches the high phase of cycles 18 and 19.
+
+Run time of the whole-circuit transient
+---------------------------------------
+
+The whole circuit has about 860 PSP devices, of which about 720 are in the output cells, level
+shifters, clock generator and drivers. Each clock edge passes through tens of logic transitions,
+and each costs about 15 to 20 solver steps at a relative tolerance of 1e-4, so one clock cycle
+takes about 700 steps and 30 to 45 CPU seconds. The five-code run (about 120 cycles) therefore
+takes about an hour, against the 20 CPU minutes of the plan. A trtol of 20 on the whole-circuit
+decks took 30% fewer steps and moved a flip error by 0.014 LSB. A relative tolerance of 1e-3 moved
+the same error by 0.5 LSB and was not taken.
