@@ -106,3 +106,11 @@ takes about 700 steps and 30 to 45 CPU seconds. The five-code run (about 120 cyc
 takes about an hour, against the 20 CPU minutes of the plan. A trtol of 20 on the whole-circuit
 decks took 30% fewer steps and moved a flip error by 0.014 LSB. A relative tolerance of 1e-3 moved
 the same error by 0.5 LSB and was not taken.
+
+Solver stops at ff_cold
+-----------------------
+
+At ff_cold the whole-circuit runs stop with "timestep too small" at the core node of the clk level
+shifter, at the start of a rising clk edge (25 us into the five-code run, 19 us into the gate run).
+The same decks run through at the other corners. The cause is not found yet, and the rows that
+these runs feed stay open at ff_cold.

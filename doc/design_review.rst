@@ -30,24 +30,27 @@ finding whose run is not built yet says so and stands in ``signoff/pending``.
      - serious
      - Every enable passes a latch in the drivers that is transparent only in the opposite phase.
        The phi1 enables are launched by falling-edge registers (see R9).
-     - ``gates``, through codes 2047 and 2048 at every corner: gate drives outside their phase
-       window, overlapping charging gates of one DAC, and a charging gate that opens before S*.
+     - ``gates``, the whole circuit through codes 2047 and 2048 at ff_cold: gate drives outside
+       their phase window, overlapping charging gates of one DAC, and a charging gate that opens
+       before S*.
    * - R3
      - Cf reset onto the live summing node brings the previous output's plate charge into DAC1's
        charge, so every output remembers the one before it.
      - serious
      - Cf has a gate on each plate. It is cut off from the summing node and vout in h1 and h3, reset
        with both plates at vcm in h1, and floats in h3.
-     - ``make memory`` (0, 4095, 4095, 0, 0, 2048, 4095 without reset, each first frame against
-       the next refresh frame within 0.1 LSB), recorded in ``runs/``.
+     - ``make memory`` (0, 4095, 4095, 0, 0 and 2048, 4095 without reset, each first frame
+       against the next refresh frame within 0.1 LSB). The target is built but no run of it has
+       been recorded yet.
    * - R4
      - The tail current that a beta multiplier gives at ss_cold slews too slowly for the 1.74 V h1
        step before the preset, leaving 77 LSB.
      - serious
      - The preset cuts the largest step to 1.2 V, and the OTA is sized for 9.3 V/us into 10.5 pF
        at ss_cold. The error budget sizes the tail for settling from the end of slewing.
-     - ``flip``, one h1 from the preset at each corner, DAC1 at 1.8 V and at 0 V, error at the
-       phi1e edge. ``supply_ma`` from ``fivecode`` at typical.
+     - ``flip`` at ss_cold: code 4095 (0 + 4095), so h1 flips DAC1 at 0 V (1.2 V down from the
+       preset) and h3 flips DAC2 at 1.8 V, each in a stretched phase, error at the phi1e edge
+       against the settled output. ``supply_ma`` from ``fivecode`` at typical.
    * - R5
      - A 75 dB gain floor leaves V1 short by about 1.08/A after h2, and the gain change over the
        output range bows the INL by 0.66 to 0.77 LSB.
@@ -71,7 +74,9 @@ finding whose run is not built yet says so and stands in ``signoff/pending``.
        vss gates of one DAC can conduct together.
      - minor
      - Each level shifter's output is low whenever vddd is absent.
-     - ``startup``, both supply orders with the later supply 20 us after the first.
+     - ``powerup``, the whole circuit in both supply orders with the later supply 20 us after
+       the first: the vref and vcm currents while one supply is absent, and the start of the
+       beta multiplier after the later supply.
    * - R9
      - The phi1 enable latches are still transparent when the controller launches the next cycle's
        enables at the rising edge, so with a fast level shifter bit 1 replaces bit 0.
@@ -86,7 +91,7 @@ finding whose run is not built yet says so and stands in ``signoff/pending``.
      - serious
      - Cf's input plate and Cs's right plate leave the summing node on phi2e, before the preset
        window opens after phi2 falls.
-     - ``make memory``, words converted back to back without reset.
+     - ``make memory``, words converted back to back without reset. Not recorded yet, as for R3.
    * - R11
      - Codes 2730 and 2731 split as 1365 + 1365 and 0 + 2731, so the h1 step grows from 0.6 V to
        1.2 V and nearly all of the settling allocation appears as DNL. The model leaves settling

@@ -71,12 +71,26 @@ of their own cycle, so no enable changes near the edge that closes its latch.
 
 ## Results
 
-Each figure names the run that made it and whether it comes from the schematic (transistors, with
-estimated wire loads) or from the model. Nothing is extracted from a layout yet.
+Every figure below is from the schematic (transistors with estimated wire loads and junction
+areas) unless it says model, and was printed by the full `signoff run signoff/athel.toml` at the
+commit that carries this table. Nothing is extracted from a layout yet.
 
-| Figure | Value | Limit | Source | Run |
-|---|---|---|---|---|
-| five-code error, tt | see below | 1 LSB | schematic | `make fivecode` |
+| Figure | tt | ss_hot | ss_cold | ff_cold | Limit | Source |
+|---|---|---|---|---|---|---|
+| five-code error (LSB) | FIVECODE_TT | FIVECODE_SS_HOT | FIVECODE_SS_COLD | FIVECODE_FF_COLD | 1 | schematic, `fivecode` |
+| supply current, vdda + vddd (mA) | SUPPLY_TT | | | | 0.45 | schematic, `fivecode` |
+| OTA phase margin, lowest configuration (deg) | 65.5 | 64.3 | 65.8 | 65.5 | 55 | schematic, `loop` |
+| OTA open-loop gain, lowest over 0.6 to 2.4 V (dB) | 70.0 | 63.8 | 73.1 | 71.4 | 85 in the budget | schematic, `loop` |
+| bias start-up after vdda at 90% (us) | 0 | 0 | 0 | 0 | 10 | schematic, `startup` |
+| output noise at 85 C (uV rms) | 123.7 | 124.4 | 124.4 | 124.3 | 120 | estimate from .noise, `noise` |
+| controller mismatches, all 4096 codes | 0 | | | | 0 | Icarus, `ctrl` |
+| controller outputs unknown after reset | 0 | | | | 0 | Icarus, `ctrl` |
+| vref current with one supply absent (uA) | 0.000 | | | | 1 | schematic, `powerup` |
+| h1/h3 settling error at the phi1e edge (LSB) | | | 0.046 | | 0.2 | schematic, `flip` |
+| residual epsilon squared at epsilon 0.0025, 4096 codes (LSB) | 0.023 | | | | | model, `make budget` |
+
+The noise estimate misses its limit by about 4 uV, and the OTA's gain is below the 85 dB of the
+error budget. Both are listed in `signoff/pending` with every other open item.
 
 ## Use
 
