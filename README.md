@@ -77,8 +77,8 @@ commit that carries this table. Nothing is extracted from a layout yet.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit | Source |
 |---|---|---|---|---|---|---|
-| five-code error (LSB) | FIVECODE_TT | FIVECODE_SS_HOT | FIVECODE_SS_COLD | FIVECODE_FF_COLD | 1 | schematic, `fivecode` |
-| supply current, vdda + vddd (mA) | SUPPLY_TT | | | | 0.45 | schematic, `fivecode` |
+| five-code error (LSB) | not finished | not finished | not finished | solver stop | 1 | schematic, `fivecode` |
+| supply current, vdda + vddd (mA) | not finished | | | | 0.45 | schematic, `fivecode` |
 | OTA phase margin, lowest configuration (deg) | 65.5 | 64.3 | 65.8 | 65.5 | 55 | schematic, `loop` |
 | OTA open-loop gain, lowest over 0.6 to 2.4 V (dB) | 70.0 | 63.8 | 73.1 | 71.4 | 85 in the budget | schematic, `loop` |
 | bias start-up after vdda at 90% (us) | 0 | 0 | 0 | 0 | 10 | schematic, `startup` |
@@ -89,8 +89,10 @@ commit that carries this table. Nothing is extracted from a layout yet.
 | h1/h3 settling error at the phi1e edge (LSB) | | | 0.046 | | 0.2 | schematic, `flip` |
 | residual epsilon squared at epsilon 0.0025, 4096 codes (LSB) | 0.023 | | | | | model, `make budget` |
 
-The noise estimate misses its limit by about 4 uV, and the OTA's gain is below the 85 dB of the
-error budget. Both are listed in `signoff/pending` with every other open item.
+The five-code transient takes more than 100 CPU minutes (about 50 CPU seconds a clock cycle for
+about 120 cycles), so in the full sign-off run it stops at its time limit and its figures are not
+printed. At ff_cold it stops earlier with a solver error. The noise estimate misses its limit by
+about 4 uV, and the OTA's gain is below the 85 dB of the error budget. Both are listed in `signoff/pending` with every other open item.
 
 ## Use
 
