@@ -31,6 +31,16 @@ CMIM_PERIMETER = 40e-12  # F/m
 TOP_PLATE_LOAD = 30e-15 + 10e-15
 
 
+def corner_files(bench):
+    """Run folder, corner header and cell netlist that signoff names for a command bench."""
+    folder = os.environ.get("SIGNOFF_DIR")
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not folder or not header or not netlist:
+        raise SystemExit(f"{bench}: run it through signoff, which names the run folder, the corner header and the cells")
+    return folder, header, netlist
+
+
 def cmim(side):
     return CMIM_AREA * side * side + CMIM_PERIMETER * 4 * side
 

@@ -1,12 +1,11 @@
 """The h1 and h3 flips from the preset: the output's distance from its settled value at the phi1e edge."""
 
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches.athel_bench import PERIOD, SETTLE, Stimulus, clock_edge, clock_source, deck, require, run
+from benches.athel_bench import corner_files, PERIOD, SETTLE, Stimulus, clock_edge, clock_source, deck, require, run
 from model.endpoint import IDEAL_LSB
 
 # 4095 splits as 0 + 4095: h1 flips DAC1 at 0 V, the largest step (1.2 V down from the preset),
@@ -45,11 +44,7 @@ def measures(flips):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if not folder or not header or not netlist:
-        raise SystemExit("flip: run it through signoff, which names the corner header and the cells")
+    folder, header, netlist = corner_files("flip")
 
     stimulus, stretched, flips, stop = schedule()
     values, cpu = run(deck("athel flips from the preset", stimulus, stop, measures(flips), header, netlist,

@@ -1,12 +1,11 @@
 """Gate drives of the whole circuit through codes 2047 and 2048, against their phase windows."""
 
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches.athel_bench import PERIOD, Stimulus, clock_edge, deck, run
+from benches.athel_bench import corner_files, PERIOD, Stimulus, clock_edge, deck, run
 from benches.gates_check import DRIVES, PHASES, WaveformError, analyze, format_figures, read_table
 
 CODES = [2047, 2048]
@@ -41,11 +40,7 @@ def schedule():
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if not folder or not header or not netlist:
-        raise SystemExit("gates: run it through signoff, which names the corner header and the cells")
+    folder, header, netlist = corner_files("gates")
 
     stimulus, frames, stop = schedule()
     names = probes()

@@ -1,6 +1,5 @@
 """Words converted back to back without reset: the first frame after each change against the next refresh frame."""
 
-import os
 import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -8,7 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches.athel_bench import PERIOD, Stimulus, clock_edge, deck, require, run
+from benches.athel_bench import corner_files, PERIOD, Stimulus, clock_edge, deck, require, run
 from model.endpoint import IDEAL_LSB
 
 # 0 -> 4095 -> 4095 -> 0 -> 0 and 2048 -> 4095, in three runs side by side; each run starts from
@@ -51,11 +50,7 @@ def convert(index, words, header, netlist, folder):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if not folder or not header or not netlist:
-        raise SystemExit("memory: run it through signoff sim, which names the corner header and the cells")
+    folder, header, netlist = corner_files("memory")
 
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     with ThreadPoolExecutor(len(SEQUENCES)) as pool:

@@ -1,12 +1,11 @@
 """Whole circuit from every node at 0, one supply 20 us after the other, in both orders."""
 
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches.athel_bench import PERIOD, Stimulus, clock_source, deck, require, run, supply_ramps
+from benches.athel_bench import corner_files, PERIOD, Stimulus, clock_source, deck, require, run, supply_ramps
 
 FIRST = 1e-6
 LATER = 21e-6
@@ -34,11 +33,7 @@ def measures(later_supply, stop):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if not folder or not header or not netlist:
-        raise SystemExit("powerup: run it through signoff, which names the corner header and the cells")
+    folder, header, netlist = corner_files("powerup")
 
     figures = {"vref": 0.0, "vcm": 0.0, "start": 0.0, "gate": 0.0}
     cpu_total = 0.0
