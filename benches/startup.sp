@@ -37,13 +37,24 @@ foreach order 1 2
   meas tran t90 when v(vdda) = $&level90 rise = 1 > /dev/null
   meas tran thalf when v(xbias.nr) = $&half rise = last > /dev/null
 
-  * the resistor holds 70 to 110 mV when running; below 40 mV the core never started, and
-  * above 150 mV the start-up branch has not let go
-  if (core_end lt 0.04) | (core_end gt 0.15) | (t90 lt 0) | (thalf lt 0)
-    echo "error: the beta multiplier is not at its design current, or a measure is missing"
+  * without the supply crossing 90% the run cannot be timed at all
+  if t90 lt 0
+    echo "error: vdda never reaches 90% of its final value; nothing can be timed"
     quit 1
   end
-  let delay = (thalf - t90)*1e6
+
+  * the resistor holds 70 to 110 mV when running; below 40 mV the core never started, and
+  * above 150 mV the start-up branch has not let go.  Either way the bias is not at its
+  * design current by the end of the run, so the start time is at least the whole window
+  * after vdda reached 90%: that window is printed, a lower bound that misses the limit
+  let window = (time[last] - t90)*1e6
+  if (core_end lt 0.04) | (core_end gt 0.15) | (thalf lt 0)
+    let core_mv = core_end*1e3
+    echo "note: order $order: the beta multiplier is not at its design current at the end (core resistor $&core_mv mV); start time printed as the whole window, $&window us, a lower bound"
+    let delay = window
+  else
+    let delay = (thalf - t90)*1e6
+  end
   if delay lt 0
     let delay = 0
   end
