@@ -6,7 +6,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches.athel_bench import corner_files, PERIOD, Stimulus, clock_edge, deck, run
-from benches.gates_check import DRIVES, PHASES, WaveformError, analyze, format_figures, read_table
+from benches.gates_check import COMPLEMENTED, DRIVES, PHASES, WaveformError, analyze, format_figures, read_table
 
 CODES = [2047, 2048]
 FRAME = 20
@@ -22,7 +22,8 @@ def probes():
         names[f"xdut.{phase}"] = phase
     for drive in DRIVES:
         names[f"xdut.g_{drive}"] = drive
-        names[f"xdut.g_{drive}b"] = drive + "b"
+        if drive in COMPLEMENTED:
+            names[f"xdut.g_{drive}b"] = drive + "b"
     return names
 
 

@@ -45,6 +45,10 @@ DRIVES["cf_out"] = lambda phases, latched: phases["phi2"] or not latched["cut"]
 DRIVES["cf_rst"] = _and("phi1", "cfrst")
 DRIVES["pre_out"] = _and("pre", "pre")
 
+# transmission gates have a complement line; the nmos-only gates have none
+COMPLEMENTED = {f"{dac}_{gate}" for dac in ("d1", "d2") for gate in ("c1ref", "c2ref", "flip")}
+COMPLEMENTED |= {"s1", "cs_out", "cf_out", "pre_out"}
+
 SHIFTER_INPUTS = ["clk_low"] + [f"ctl_low{i}" for i in range(16)]
 SHIFTER_OUTPUTS = ["clk_high"] + [f"e{i}" for i in range(16)]
 
@@ -56,7 +60,9 @@ class WaveformError(Exception):
 def required_columns():
     names = ["vdda", "vddd", "idda"] + SHIFTER_INPUTS + SHIFTER_OUTPUTS + PHASES
     for drive in DRIVES:
-        names += [drive, drive + "b"]
+        names.append(drive)
+        if drive in COMPLEMENTED:
+            names.append(drive + "b")
     return names
 
 
@@ -304,6 +310,8 @@ def analyze(columns, frames, table=frame_table):
         for t in samples:
             if is_high(actual, t) != is_high(expected, t):
                 pulse_errors += 1
+        if drive not in COMPLEMENTED:
+            continue
         complement = edges_of(drive + "b")
         for t, direction in edges_of(drive):
             opposite = [abs(tc - t) for tc, dc in complement if dc == -direction]

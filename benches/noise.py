@@ -15,6 +15,9 @@ BAND = "dec 20 1k 1g"
 # gate levels, on then off, in the order of the subcircuit ports
 ON = "vdda 0"
 OFF = "0 vdda"
+# an nmos-only gate has one line
+NON = "vdda"
+NOFF = "0"
 
 
 def kt_over_c(capacitance, temp_k):
@@ -100,15 +103,18 @@ def cells_text(netlist):
 
 def deck(header, cells, config):
     if config == "h1":
-        summer = f"{ON} {ON} {OFF} {OFF} {OFF} {OFF} {ON} {OFF}"
-        flip1 = f"{OFF} {OFF} {ON}"
+        # cs_out, cs_cmr, cs_cml, cs_sum, cf_in, cf_out, cf_rst, pre
+        summer = f"{ON} {NON} {NOFF} {NOFF} {NOFF} {OFF} {NON} {OFF}"
+        # s1, s*, flip
+        flip1 = f"{OFF} {NOFF} {ON}"
         output = "v(csa,csb)"
     else:
-        summer = f"{OFF} {OFF} {OFF} {OFF} {ON} {ON} {OFF} {OFF}"
-        flip1 = f"{OFF} {ON} {OFF}"
+        summer = f"{OFF} {NOFF} {NOFF} {NOFF} {NON} {ON} {NOFF} {OFF}"
+        flip1 = f"{OFF} {NON} {OFF}"
         output = "v(vout)"
-    charge = f"{OFF} {OFF} {OFF} {OFF}"
-    idle = f"{OFF} {ON} {OFF}"
+    # c1ref, c1gnd, c2ref, c2gnd
+    charge = f"{OFF} {NOFF} {OFF} {NOFF}"
+    idle = f"{OFF} {NON} {OFF}"
     return f"""noise of the {config} configuration
 .include {header}
 {cells}

@@ -23,41 +23,43 @@ xo15 c15 ctl15 vddd vss sg13g2_buf_1
 xoclk cclk clk vddd vss sg13g2_buf_1
 
 * level shifters
-xl0 c0 e0 e0b vddd vdda vss level_shift
-xl1 c1 e1 e1b vddd vdda vss level_shift
-xl2 c2 e2 e2b vddd vdda vss level_shift
-xl3 c3 e3 e3b vddd vdda vss level_shift
-xl4 c4 e4 e4b vddd vdda vss level_shift
-xl5 c5 e5 e5b vddd vdda vss level_shift
-xl6 c6 e6 e6b vddd vdda vss level_shift
-xl7 c7 e7 e7b vddd vdda vss level_shift
-xl8 c8 e8 e8b vddd vdda vss level_shift
-xl9 c9 e9 e9b vddd vdda vss level_shift
-xl10 c10 e10 e10b vddd vdda vss level_shift
-xl11 c11 e11 e11b vddd vdda vss level_shift
-xl12 c12 e12 e12b vddd vdda vss level_shift
-xl13 c13 e13 e13b vddd vdda vss level_shift
-xl14 c14 e14 e14b vddd vdda vss level_shift
-xl15 c15 e15 e15b vddd vdda vss level_shift
-xlclk cclk clkh clkhb vddd vdda vss level_shift
+xl0 c0 e0 vddd vdda vss level_shift
+xl1 c1 e1 vddd vdda vss level_shift
+xl2 c2 e2 vddd vdda vss level_shift
+xl3 c3 e3 vddd vdda vss level_shift
+xl4 c4 e4 vddd vdda vss level_shift
+xl5 c5 e5 vddd vdda vss level_shift
+xl6 c6 e6 vddd vdda vss level_shift
+xl7 c7 e7 vddd vdda vss level_shift
+xl8 c8 e8 vddd vdda vss level_shift
+xl9 c9 e9 vddd vdda vss level_shift
+xl10 c10 e10 vddd vdda vss level_shift
+xl11 c11 e11 vddd vdda vss level_shift
+xl12 c12 e12 vddd vdda vss level_shift
+xl13 c13 e13 vddd vdda vss level_shift
+xl14 c14 e14 vddd vdda vss level_shift
+xl15 c15 e15 vddd vdda vss level_shift
+xlclk cclk clkh vddd vdda vss level_shift
 
 * clock phases
-xclk clkh phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb pre preb vdda vss clkgen
+xclk clkh phi1 phi1b phi1e phi2 phi2b phi2e pre vdda vss clkgen
 
 * switch drivers
 xdrv e0 e1 e2 e3 e4 e5 e6 e7 e8 e9 e10 e11 e12 e13 e14 e15
-+ phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb pre preb
-+ g_d1_c1ref g_d1_c1refb g_d1_c1gnd g_d1_c1gndb g_d1_c2ref g_d1_c2refb g_d1_c2gnd g_d1_c2gndb g_d1_flip g_d1_flipb g_d1_sstar g_d1_sstarb g_d2_c1ref g_d2_c1refb g_d2_c1gnd g_d2_c1gndb g_d2_c2ref g_d2_c2refb g_d2_c2gnd g_d2_c2gndb g_d2_flip g_d2_flipb g_d2_sstar g_d2_sstarb g_s1 g_s1b g_cs_out g_cs_outb g_cs_cmr g_cs_cmrb g_cs_cml g_cs_cmlb g_cs_sum g_cs_sumb g_cf_in g_cf_inb g_cf_out g_cf_outb g_cf_rst g_cf_rstb g_pre_out g_pre_outb
++ phi1 phi1b phi1e phi2 phi2b phi2e pre
++ g_d1_c1ref g_d1_c1refb g_d1_c1gnd g_d1_c2ref g_d1_c2refb g_d1_c2gnd g_d1_flip g_d1_flipb g_d1_sstar
++ g_d2_c1ref g_d2_c1refb g_d2_c1gnd g_d2_c2ref g_d2_c2refb g_d2_c2gnd g_d2_flip g_d2_flipb g_d2_sstar
++ g_s1 g_s1b g_cs_out g_cs_outb g_cs_cmr g_cs_cml g_cs_sum g_cf_in g_cf_out g_cf_outb g_cf_rst g_pre_out g_pre_outb
 + vdda vss drivers
 
 * dacs
-xdac1 d1_top1 d1_top2 d1_bot vref vout sum g_d1_c1ref g_d1_c1refb g_d1_c1gnd g_d1_c1gndb g_d1_c2ref g_d1_c2refb g_d1_c2gnd g_d1_c2gndb
-+ g_s1 g_s1b g_d1_sstar g_d1_sstarb g_d1_flip g_d1_flipb vdda vss dac_core
-xdac2 d2_top1 d2_top2 d2_bot vref vout sum g_d2_c1ref g_d2_c1refb g_d2_c1gnd g_d2_c1gndb g_d2_c2ref g_d2_c2refb g_d2_c2gnd g_d2_c2gndb
-+ g_s1 g_s1b g_d2_sstar g_d2_sstarb g_d2_flip g_d2_flipb vdda vss dac_core
+xdac1 d1_top1 d1_top2 d1_bot vref vout sum g_d1_c1ref g_d1_c1refb g_d1_c1gnd g_d1_c2ref g_d1_c2refb g_d1_c2gnd
++ g_s1 g_s1b g_d1_sstar g_d1_flip g_d1_flipb vdda vss dac_core
+xdac2 d2_top1 d2_top2 d2_bot vref vout sum g_d2_c1ref g_d2_c1refb g_d2_c1gnd g_d2_c2ref g_d2_c2refb g_d2_c2gnd
++ g_s1 g_s1b g_d2_sstar g_d2_flip g_d2_flipb vdda vss dac_core
 
 * integrator
-xsum sum vout vcm vref csa csb cfa cfb g_cs_out g_cs_outb g_cs_cmr g_cs_cmrb g_cs_cml g_cs_cmlb g_cs_sum g_cs_sumb g_cf_in g_cf_inb g_cf_out g_cf_outb g_cf_rst g_cf_rstb g_pre_out g_pre_outb
+xsum sum vout vcm vref csa csb cfa cfb g_cs_out g_cs_outb g_cs_cmr g_cs_cml g_cs_sum g_cf_in g_cf_out g_cf_outb g_cf_rst g_pre_out g_pre_outb
 + vdda vss summer
 xota vcm sum vout vdda vss vbp vcp vcn vbn ota
 xbias vdda vss vbp vcp vcn vbn bias

@@ -1,4 +1,4 @@
-.subckt clkgen clk phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb pre preb vdda vss
+.subckt clkgen clk phi1 phi1b phi1e phi2 phi2b phi2e pre vdda vss
 
 * clock input buffer
 Xclk_bar clkb clk vdda vss clkgen_inv
@@ -23,14 +23,10 @@ Xgate2 gate2 ckbdelay ready2 vdda vss clkgen_nand2
 
 * phase outputs, both polarities
 Xphi1e phi1e gate1e vdda vss clkgen_drive
-Xphi1e_bar phi1e_mid gate1e vdda vss clkgen_inv
-Xphi1eb phi1eb phi1e_mid vdda vss clkgen_drive
 Xphi1 phi1 gate1 vdda vss clkgen_drive
 Xphi1_bar phi1_mid gate1 vdda vss clkgen_inv
 Xphi1b phi1b phi1_mid vdda vss clkgen_drive
 Xphi2e phi2e gate2e vdda vss clkgen_drive
-Xphi2e_bar phi2e_mid gate2e vdda vss clkgen_inv
-Xphi2eb phi2eb phi2e_mid vdda vss clkgen_drive
 Xphi2 phi2 gate2 vdda vss clkgen_drive
 Xphi2_bar phi2_mid gate2 vdda vss clkgen_inv
 Xphi2b phi2b phi2_mid vdda vss clkgen_drive
@@ -38,19 +34,15 @@ Xphi2b phi2b phi2_mid vdda vss clkgen_drive
 * preset window
 * pre is taken straight from ready1 in one stage, so that it falls before phi1 can rise
 Xpre pre ckb phi2 ready1 vdda vss clkgen_nor3
-Xpreb preb pre vdda vss clkgen_inv
 
 * estimated wire loads across the driver block
 Cwire_phi1 phi1 vss 30f
 Cwire_phi1b phi1b vss 30f
 Cwire_phi1e phi1e vss 30f
-Cwire_phi1eb phi1eb vss 30f
 Cwire_phi2 phi2 vss 30f
 Cwire_phi2b phi2b vss 30f
 Cwire_phi2e phi2e vss 30f
-Cwire_phi2eb phi2eb vss 30f
 Cwire_pre pre vss 15f
-Cwire_preb preb vss 15f
 .ends
 
 .subckt clkgen_inv out in vdda vss

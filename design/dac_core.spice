@@ -1,7 +1,7 @@
 * serial two-capacitor dac with compensating switching and bottom-plate switch s*
 
-.subckt dac_core top1 top2 bot vref vout sum c1ref c1refb c1gnd c1gndb c2ref c2refb c2gnd c2gndb
-+ s1 s1b sstar sstarb flip flipb vdda vss
+.subckt dac_core top1 top2 bot vref vout sum c1ref c1refb c1gnd c2ref c2refb c2gnd
++ s1 s1b sstar flip flipb vdda vss
 
 * c1, four 0.75 pF units; metal5 plate on the top node, where its parasitic only adds to c1
 xc1a bot top1 cap_cmim w=22.36u l=22.36u

@@ -1,4 +1,4 @@
-.subckt level_shift in out outb vddd vdda vss
+.subckt level_shift in out vddd vdda vss
 
 * input inverter at vddd
 XPI inb in vddd vddd sg13_hv_pmos w=1.0u l=0.4u ng=1 m=1 ; twice the nmos width for a balanced trip point at 1.08 V
@@ -21,12 +21,9 @@ XNC reset absent vss vss sg13_hv_nmos w=1.0u l=0.45u ng=1 m=1 ; overpowers XPB w
 * outputs
 XPO out set vdda vdda sg13_hv_pmos w=1.0u l=0.4u ng=1 m=1 ; drives one latch input and wire within 1 ns
 XNO out set vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1 ; half the pmos width for a mid-rail trip point
-XPOB outb reset vdda vdda sg13_hv_pmos w=1.0u l=0.4u ng=1 m=1 ; matches XPO
-XNOB outb reset vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1 ; matches XNO
 
 * estimated wire loads; the core nodes need theirs too, or the solver stalls on their 10 ps edges
 Cwire_out out vss 10f
-Cwire_outb outb vss 2f
 Cwire_set set vss 3f
 Cwire_reset reset vss 3f
 Cwire_inb inb vss 2f

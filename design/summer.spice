@@ -1,7 +1,7 @@
 * summing capacitors cs and cf with their gates and the output preset
 
-.subckt summer sum vout vcm vref csa csb cfa cfb cs_out cs_outb cs_cmr cs_cmrb cs_cml cs_cmlb
-+ cs_sum cs_sumb cf_in cf_inb cf_out cf_outb cf_rst cf_rstb pre preb vdda vss
+.subckt summer sum vout vcm vref csa csb cfa cfb cs_out cs_outb cs_cmr cs_cml
++ cs_sum cf_in cf_out cf_outb cf_rst pre preb vdda vss
 
 * cs, four 1.25 pF units; thin top plate on csb, the plate that meets the summing node
 xcsa csb csa cap_cmim w=28.87u l=28.87u

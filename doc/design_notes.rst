@@ -103,9 +103,31 @@ The whole circuit has about 860 PSP devices, of which about 720 are in the outpu
 shifters, clock generator and drivers. Each clock edge passes through tens of logic transitions,
 and each costs about 15 to 20 solver steps at a relative tolerance of 1e-4, so one clock cycle
 takes about 700 steps and 30 to 45 CPU seconds. The five-code run (about 120 cycles) therefore
-takes about an hour, against the 20 CPU minutes of the plan. A trtol of 20 on the whole-circuit
-decks took 30% fewer steps and moved a flip error by 0.014 LSB. A relative tolerance of 1e-3 moved
-the same error by 0.5 LSB and was not taken.
+takes about an hour, against the 20 CPU minutes of the plan. A relative tolerance of 1e-3 moved a
+flip error by 0.5 LSB and was not taken.
+
+Three causes were found, each measured on the same 7 us stretch at tt (reset, then the first six
+cycles of the frame of 2047, from scratch decks of the whole circuit):
+
+- The trtol of 20 set in the decks never acted. With an XSPICE device in the circuit (the
+  co-simulated controller), ngspice cuts trtol to 1 and says so in its log; only the control
+  variable xtrtol sets it. The old flip error change that was put down to trtol came from the
+  decks with source-driven controller outputs, which had no XSPICE device.
+- The drivers made a complement line for every gate, also for the eleven nmos-only gates that
+  have no pmos to drive, and the clock generator and the level shifters made complements that no
+  block used. The drivers now make the true line of each gate with one logic gate and a line
+  inverter, and the complement only for the ten transmission gates, from the true line through a
+  second line inverter. The whole circuit went from about 820 to about 670 PSP devices.
+- The truncation-error control takes each device charge against reltol times the larger of the
+  charge and chgtol (1e-14 C by default). The logic nodes hold a few fC, so every logic edge
+  was followed at the full relative tolerance meant for the capacitor pairs. A chgtol of 1e-12 C
+  leaves the control of the pairs (3 pF, a few pC) as it was.
+
+Iterations over the stretch: 63615 as it was, 57540 with the leaner logic, 38710 with xtrtol 7 as
+well, 15926 with chgtol 1e-12 as well (1889 accepted and rejected time points against 18880). The
+output at the end of the stretch moved by 3 uV (xtrtol) and 20 uV (chgtol); it is the held output
+of the reset, not a converted code. With xtrtol 20, ngspice stopped with "timestep too small" at a
+controller output cell in both runs, with and without the chgtol, so xtrtol stays at 7.
 
 Solver stops at ff_cold
 -----------------------

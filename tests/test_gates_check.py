@@ -264,7 +264,7 @@ def test_current_is_the_mean_of_the_last_frame():
 def test_skewed_complement_is_measured():
     bench = Bench()
     intervals = bench.shift([bench.phases["phi1"][3]], LAG)
-    bench.set_drive("d1_c1gnd", intervals, complement=bench.shift(intervals, 4.0))
+    bench.set_drive("d1_c1ref", intervals, complement=bench.shift(intervals, 4.0))
     assert figures(bench)["skew_max_ns"] == pytest.approx(4.0, abs=0.1)
 
 
