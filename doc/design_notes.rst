@@ -111,8 +111,8 @@ cycles of the frame of 2047, from scratch decks of the whole circuit):
 
 - The trtol of 20 set in the decks never acted. With an XSPICE device in the circuit (the
   co-simulated controller), ngspice cuts trtol to 1 and says so in its log; only the control
-  variable xtrtol sets it. The old flip error change that was put down to trtol came from the
-  decks with source-driven controller outputs, which had no XSPICE device.
+  variable xtrtol sets it. A flip error change of 0.014 LSB was once put down to that trtol; in a
+  deck with the co-simulated controller it cannot have come from it, and its cause was not traced.
 - The drivers made a complement line for every gate, also for the eleven nmos-only gates that
   have no pmos to drive, and the clock generator and the level shifters made complements that no
   block used. The drivers now make the true line of each gate with one logic gate and a line
