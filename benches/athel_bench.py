@@ -162,13 +162,10 @@ def deck(title, stimulus, stop, measures, header, netlist, skew=True, cosim=True
     saved = ["v(vout)", f"v({SUM})"] + [f"v({p})" for p in PLATES] + [
         "i(vvdda)", "i(vvddd)", "i(vvref)", "i(vvcm)"] + [f"v({probe})" for probe in probes]
     lines += [
-        # step control: with the co-simulated controller ngspice cuts trtol to 1, which xtrtol sets
-        # back to its own default of 7; the logic nodes hold charges of a few fC, far below the pC of
-        # the capacitor pairs, so a charge floor of 1 pC for the truncation error leaves the pairs'
-        # control as it was and takes a fifth of the steps (see the design notes, run time)
-        ".options chgtol=1e-12",
+        # step control stays at ngspice's own: with the co-simulated controller it cuts trtol to 1;
+        # a looser control (xtrtol 7, or a charge floor of 0.1 or 1 pC) took up to five times fewer
+        # steps but stopped the runs with "timestep too small" (see the design notes, run time)
         ".control",
-        "set xtrtol=7",
         "save " + " ".join(saved),
         f"tran 20n {stop:.6e} uic",
     ]

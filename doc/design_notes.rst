@@ -106,8 +106,8 @@ takes about 700 steps and 30 to 45 CPU seconds. The five-code run (about 120 cyc
 takes about an hour, against the 20 CPU minutes of the plan. A relative tolerance of 1e-3 moved a
 flip error by 0.5 LSB and was not taken.
 
-Three causes were found, each measured on the same 7 us stretch at tt (reset, then the first six
-cycles of the frame of 2047, from scratch decks of the whole circuit):
+Three causes were looked at, each measured on the same 7 us stretch at tt (reset, then the first
+six cycles of the frame of 2047, from scratch decks of the whole circuit):
 
 - The trtol of 20 set in the decks never acted. With an XSPICE device in the circuit (the
   co-simulated controller), ngspice cuts trtol to 1 and says so in its log; only the control
@@ -119,15 +119,28 @@ cycles of the frame of 2047, from scratch decks of the whole circuit):
   inverter, and the complement only for the ten transmission gates, from the true line through a
   second line inverter. The whole circuit went from about 820 to about 670 PSP devices.
 - The truncation-error control takes each device charge against reltol times the larger of the
-  charge and chgtol (1e-14 C by default). The logic nodes hold a few fC, so every logic edge
-  was followed at the full relative tolerance meant for the capacitor pairs. A chgtol of 1e-12 C
-  leaves the control of the pairs (3 pF, a few pC) as it was.
+  charge and chgtol (1e-14 C by default). The logic nodes hold a few fC, so every logic edge is
+  followed at the full relative tolerance meant for the capacitor pairs.
 
 Iterations over the stretch: 63615 as it was, 57540 with the leaner logic, 38710 with xtrtol 7 as
-well, 15926 with chgtol 1e-12 as well (1889 accepted and rejected time points against 18880). The
-output at the end of the stretch moved by 3 uV (xtrtol) and 20 uV (chgtol); it is the held output
-of the reset, not a converted code. With xtrtol 20, ngspice stopped with "timestep too small" at a
-controller output cell in both runs, with and without the chgtol, so xtrtol stays at 7.
+well, 15926 with a chgtol of 1e-12 C as well. Only the leaner logic was kept. With the looser
+step control the full runs stopped with "timestep too small": the five-code run at tt at 9.3 us
+(xtrtol 7 and chgtol 1e-12), 7.5 us (xtrtol 7, chgtol 1e-13), 12 us (trtol 1, chgtol 1e-12),
+11.3 us (trtol 1, chgtol 1e-13) and 16.8 us (xtrtol 7 alone). Scratch decks at ff_cold, cut
+down to find the cause, stopped the same way; with ngdebug set, ngspice reported the solution as
+not a number at each of their stops. The last accepted points before one such stop (the clock
+generator's resistors and capacitors ideal, no analog blocks, no output cells, chgtol 1e-12)
+showed what happens: with the charge floor raised, the clock generator's nodes are no longer
+followed, one 1.8 ns step took the early delay's output from 0 V to 3.5 V, and a nand stack node
+inside the clock generator went from -0.17 V to 2.6 V; the Newton iteration from there did not
+converge. Cutting parts of the circuit away moved the stop but did not remove it, as long as the
+clock generator's delays and some logic switching on its phases were left in. The step control
+therefore stays at ngspice's own. Without the co-simulated controller ngspice's own trtol is 7,
+which may be why the early decks with source-driven controller outputs stopped at the same kind
+of edge; that was not checked.
+
+With ngspice's own step control, the stretch took 744 s with the leaner circuit against 1084 s
+as it was (both with two OSDI threads, on a loaded machine).
 
 Solver stops at ff_cold
 -----------------------
