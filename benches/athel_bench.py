@@ -13,6 +13,7 @@ EDGE = 2e-9
 # stops ngspice with 'timestep too small'
 PIN_LOAD = "20f"
 SETTLE = 2e-6
+MAX_STEP = 2e-9
 RAMP = 0.5e-6
 WORD_BITS = 12
 
@@ -164,10 +165,12 @@ def deck(title, stimulus, stop, measures, header, netlist, skew=True, cosim=True
     lines += [
         # step control stays at ngspice's own: with the co-simulated controller it cuts trtol to 1;
         # a looser control (xtrtol 7, or a charge floor of 0.1 or 1 pC) took up to five times fewer
-        # steps but stopped the runs with "timestep too small" (see the design notes, run time)
+        # steps but stopped the runs with "timestep too small" (see the design notes, run time).
+        # steps are capped at 2 ns, the clock edge, because a 20 ns step that runs into an edge
+        # after a quiet stretch can make the newton iteration diverge
         ".control",
         "save " + " ".join(saved),
-        f"tran 20n {stop:.6e} uic",
+        f"tran 20n {stop:.6e} 0 {MAX_STEP:.1e} uic",
     ]
     for name, text in measures:
         if text.startswith("= "):

@@ -99,11 +99,11 @@ and stretches the high phase of cycles 18 and 19.
 Run time of the whole-circuit transient
 ---------------------------------------
 
-The whole circuit has about 860 PSP devices, of which about 720 are in the output cells, level
+The whole circuit had about 820 MOSFETs, of which about 750 were in the output cells, level
 shifters, clock generator and drivers. Each clock edge passes through tens of logic transitions,
 and each costs about 15 to 20 solver steps at a relative tolerance of 1e-4, so one clock cycle
-takes about 700 steps and 30 to 45 CPU seconds. The five-code run (about 120 cycles) therefore
-takes about an hour, against the 20 CPU minutes of the plan. A relative tolerance of 1e-3 moved a
+took about 700 steps and 30 to 45 CPU seconds. The five-code run (about 120 cycles) did not
+finish within 100 minutes, against the 20 CPU minutes of the plan. A relative tolerance of 1e-3 moved a
 flip error by 0.5 LSB and was not taken.
 
 Three causes were looked at, each measured on the same 7 us stretch at tt (reset, then the first
@@ -117,7 +117,7 @@ six cycles of the frame of 2047, from scratch decks of the whole circuit):
   have no pmos to drive, and the clock generator and the level shifters made complements that no
   block used. The drivers now make the true line of each gate with one logic gate and a line
   inverter, and the complement only for the ten transmission gates, from the true line through a
-  second line inverter. The whole circuit went from about 820 to about 670 PSP devices.
+  second line inverter. The whole circuit went from about 820 to about 670 MOSFETs.
 - The truncation-error control takes each device charge against reltol times the larger of the
   charge and chgtol (1e-14 C by default). The logic nodes hold a few fC, so every logic edge is
   followed at the full relative tolerance meant for the capacitor pairs.
@@ -142,10 +142,35 @@ of edge; that was not checked.
 With ngspice's own step control, the stretch took 744 s with the leaner circuit against 1084 s
 as it was (both with two OSDI threads, on a loaded machine).
 
-Solver stops at ff_cold
------------------------
+The stops were traced on two of the cut-down ff_cold decks with a diagnostic wrapper around the
+PSP library that reports the first output that is not a finite number. No device misbehaves at
+a physical operating point. A step of 20 ns (the largest step of the deck, equal to its print
+step) taken during the supply ramp makes the Newton iteration diverge. ngspice 45 runs at least
+100 iterations per attempt whatever itl4 says, and the PSP library limits no junction or gate
+voltage, so node voltages grow to 1e6 to 1e10 V before the model returns NaN (first at a nand
+pull-up of the drivers). ngspice then starts every retry from that failed iterate, so the step
+shrinks to nothing. Capping the step helped on the cut-down decks (one finished at 2 ns, the other
+only at 0.5 ns), but the five-code run at tt with xtrtol 7 and a 2 ns cap still stopped at 5.0 us.
+With xtrtol 7 and a 1 ns cap it stopped at 21.3 us. The lasting fixes lie outside the design:
+ngspice restoring the last accepted solution before a retry, or a PSP build with voltage limiting.
 
-At ff_cold the whole-circuit runs stop with "timestep too small" at the core node of the clk level
-shifter, at the start of a rising clk edge (25 us into the five-code run, 19 us into the gate run).
-The same decks run through at the other corners. The cause is not found yet, and the rows that
-these runs feed stay open at ff_cold.
+ngspice's own control does not stop at tt, but it did stop the same way at the slow and fast
+corners: in the sign-off run at commit 72313ac, the five-code run stopped at 3.0 us at ss_cold and
+at 17.5 us at ff_cold, and the gate run at 16.0 us at ff_cold, each at the start of a rising clock
+edge after a quiet half-cycle. The whole-circuit decks therefore cap the step at 2 ns, the length
+of a clock edge.
+
+Solver stops at the slow and fast corners
+-----------------------------------------
+
+At ff_cold, and after the driver change also at ss_cold, the whole-circuit runs stopped with
+"timestep too small" at the start of a rising clock edge. The cause is the diverging Newton
+iteration described under the run time above, and the 2 ns step cap removes it: with the cap,
+scratch copies of the sign-off decks of commit 72313ac ran the five-code run at ss_cold past
+25.5 us and the gate run at ff_cold to its end, where they had stopped at 3.0 us and 16.0 us.
+
+The cap also moved the flip error at ss_cold. Without it the flip bench gave 0.023 LSB for h1 and
+-0.046 LSB for h3; with it, 0.027 LSB and -0.182 LSB. The smaller step should be the more
+accurate one, so figures of whole-circuit runs without the cap can be off by about 0.15 LSB. A
+run with a 1 ns cap, which would show whether the flip error has settled, was not made. The flip
+row still holds, with little margin.

@@ -340,3 +340,18 @@ def test_truncated_file_fails(tmp_path):
     lines = path.read_text().splitlines()
     path.write_text("\n".join(lines[:200]) + "\n")
     assert gates_check.main(["gates_check.py", str(path), f"{START}:0"], schedule) == 1
+
+
+def test_missing_complement_of_a_transmission_gate_fails():
+    columns = Bench().table()
+    del columns["d1_c1refb"]
+    with pytest.raises(gates_check.WaveformError):
+        gates_check.analyze(columns, FRAMES, schedule)
+
+
+def test_nmos_only_gate_needs_no_complement():
+    columns = Bench().table()
+    for drive in gates_check.DRIVES:
+        if drive not in gates_check.COMPLEMENTED:
+            del columns[drive + "b"]
+    assert gates_check.analyze(columns, FRAMES, schedule)["window_violations"] == 0

@@ -72,13 +72,16 @@ of their own cycle, so no enable changes near the edge that closes its latch.
 ## Results
 
 Every figure below is from the schematic (transistors with estimated wire loads and junction
-areas) unless it says model, and was printed by the full `signoff run signoff/athel.toml` at the
-commit that carries this table. Nothing is extracted from a layout yet.
+areas) unless it says model. The figures of the table were printed by the full `signoff run
+signoff/athel.toml` in CI at commit 72313ac, before the 2 ns step cap of the whole-circuit decks
+(see the design notes, run time), except the rows marked with the step cap. The flip error was
+printed by `signoff sim` at ss_cold, and the gate figures come from a copy of the sign-off deck of
+the gate bench at ff_cold with the cap, read by the bench's own checker. Nothing is extracted from a layout yet.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit | Source |
 |---|---|---|---|---|---|---|
-| five-code error (LSB) | not finished | not finished | not finished | solver stop | 1 | schematic, `fivecode` |
-| supply current, vdda + vddd (mA) | not finished | | | | 0.45 | schematic, `fivecode` |
+| five-code error (LSB) | time limit | time limit | solver stop | solver stop | 1 | schematic, `fivecode` |
+| supply current, vdda + vddd (mA) | time limit | | | | 0.45 | schematic, `fivecode` |
 | OTA phase margin, lowest configuration (deg) | 65.5 | 64.3 | 65.8 | 65.5 | 55 | schematic, `loop` |
 | OTA open-loop gain, lowest over 0.6 to 2.4 V (dB) | 70.0 | 63.8 | 73.1 | 71.4 | 85 in the budget | schematic, `loop` |
 | bias start-up after vdda at 90% (us) | 0 | 0 | 0 | 0 | 10 | schematic, `startup` |
@@ -86,13 +89,32 @@ commit that carries this table. Nothing is extracted from a layout yet.
 | controller mismatches, all 4096 codes | 0 | | | | 0 | Icarus, `ctrl` |
 | controller outputs unknown after reset | 0 | | | | 0 | Icarus, `ctrl` |
 | vref current with one supply absent (uA) | 0.000 | | | | 1 | schematic, `powerup` |
-| h1/h3 settling error at the phi1e edge (LSB) | | | 0.046 | | 0.2 | schematic, `flip` |
+| gate drives outside their window, pulse errors | | | | 3, 3 | 0, 0 | schematic, `gates`, with the step cap |
+| shortest phase gap, shortest early edge (ns) | | | | 16.0, 8.3 | 10, 5 | schematic, `gates`, with the step cap |
+| h1/h3 settling error at the phi1e edge (LSB) | | | 0.182 | | 0.2 | schematic, `flip`, with the step cap |
 | residual epsilon squared at epsilon 0.0025, 4096 codes (LSB) | 0.023 | | | | | model, `make budget` |
 
-The five-code transient takes more than 100 CPU minutes (about 50 CPU seconds a clock cycle for
-about 120 cycles), so in the full sign-off run it stops at its time limit and its figures are not
-printed. At ff_cold it stops earlier with a solver error. The noise estimate misses its limit by
-about 4 uV, and the OTA's gain is below the 85 dB of the error budget. Both are listed in `signoff/pending` with every other open item.
+The five-code transient does not finish within its 100-minute limit in the sign-off run, which
+simulates with one thread. The same deck at tt (commit 72313ac, without the 2 ns step cap), run
+outside sign-off with two threads, took 97 minutes and gave these figures:
+
+| Figure | tt | Limit |
+|---|---|---|
+| five-code error, end-point line (LSB) | 0.42 (2048) | 1 |
+| errors of 1365, 2048, 2047 (LSB) | 0.31, -0.42, -0.36 | |
+| offset at code 0 (LSB) | 23.8 | |
+| gain error (%) | 0.10 | |
+| supply current, vdda + vddd (mA) | 0.379 | 0.45 |
+| vref and vcm currents (uA) | 2.0, -0.9 | |
+| summing node, lowest and highest (V) | -0.21, 1.49 | |
+| capacitor plates, lowest and highest (V) | -0.67, 2.58 | |
+
+The plain switching sequence (every t at +1, same skew, from the model) gives 2.27 LSB at 1365
+and 5.11 LSB at 2047. The step cap moved the flip error at ss_cold by 0.14 LSB, so these figures
+can be off by a similar amount. At ss_cold and ff_cold the five-code run stopped with a solver
+error before the step cap was added. The noise estimate misses its limit by about 4 uV, and the
+OTA's gain is below the 85 dB of the error budget. Every open item is listed in
+`signoff/pending` with its reason.
 
 ## Use
 
