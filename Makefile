@@ -24,7 +24,8 @@ fivecode: all
 	signoff sim $(CONFIG) fivecode --corner $(CORNER)
 
 memory: all
-	signoff sim $(CONFIG) memory --corner $(CORNER) | tee runs/memory_$(CORNER).log
+	mkdir -p runs
+	bash -o pipefail -c 'signoff sim $(CONFIG) memory --corner $(CORNER) | tee runs/memory_$(CORNER).log'
 
 budget:
 	$(PYTHON) -m model.budget

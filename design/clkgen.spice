@@ -21,7 +21,7 @@ Xgate1 gate1 ckdelay ready1 vdda vss clkgen_nand2
 Xgate2e gate2e ckb ready2 vdda vss clkgen_nand2
 Xgate2 gate2 ckbdelay ready2 vdda vss clkgen_nand2
 
-* phase outputs, both polarities
+* phase outputs; phi1 and phi2 also inverted, for the latches
 Xphi1e phi1e gate1e vdda vss clkgen_drive
 Xphi1 phi1 gate1 vdda vss clkgen_drive
 Xphi1_bar phi1_mid gate1 vdda vss clkgen_inv
