@@ -154,20 +154,17 @@ only at 0.5 ns), but the five-code run at tt with xtrtol 7 and a 2 ns cap still 
 With xtrtol 7 and a 1 ns cap it stopped at 21.3 us. The lasting fixes lie outside the design:
 ngspice restoring the last accepted solution before a retry, or a PSP build with voltage limiting.
 
-ngspice's own control does not stop at tt, but it did stop the same way at the slow and fast
-corners: in the sign-off run at commit 72313ac, the five-code run stopped at 3.0 us at ss_cold and
-at 17.5 us at ff_cold, and the gate run at 16.0 us at ff_cold, each at the start of a rising clock
-edge after a quiet half-cycle. The whole-circuit decks therefore cap the step at 2 ns, the length
-of a clock edge.
-
 Solver stops at the slow and fast corners
 -----------------------------------------
 
-At ff_cold, and after the driver change also at ss_cold, the whole-circuit runs stopped with
-"timestep too small" at the start of a rising clock edge. The cause is the diverging Newton
-iteration described under the run time above, and the 2 ns step cap removes it: with the cap,
-scratch copies of the sign-off decks of commit 72313ac ran the five-code run at ss_cold past
-25.5 us and the gate run at ff_cold to its end, where they had stopped at 3.0 us and 16.0 us.
+ngspice's own step control does not stop at tt, but at the slow and fast corners it did. In the
+sign-off run at commit 72313ac the five-code run stopped at 3.0 us at ss_cold and at 17.5 us at
+ff_cold, and the gate run at 16.0 us at ff_cold, each at the start of a rising clock edge after a
+quiet half-cycle. This is the diverging Newton iteration described under the run time above, so
+the whole-circuit decks cap the step at 2 ns, the length of a clock edge. With the cap, scratch
+copies of those decks ran the five-code run at ss_cold past 25.5 us and the gate run at ff_cold
+to its end; the five-code runs of the later sign-off run at 0491d23 reached their time limit at
+every corner without a stop.
 
 The cap also moved the flip error at ss_cold. Without it the flip bench gave 0.023 LSB for h1 and
 -0.046 LSB for h3; with it, 0.027 LSB and -0.182 LSB. The smaller step should be the more
