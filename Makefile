@@ -1,10 +1,11 @@
+SHELL := /bin/bash
 PYTHON ?= python3
 CONFIG := signoff/athel.toml
 CORNER ?= tt
 VVP := build/ctrl/athel_ctrl_cosim.vvp
 RTL := rtl/athel_ctrl.sv rtl/athel_ctrl_cosim.sv
 
-.PHONY: all test check fivecode memory budget signoff pending clean
+.PHONY: all test check fivecode memory converge budget signoff pending clean
 
 all: $(VVP)
 
@@ -18,7 +19,8 @@ test: all
 check: test
 	@echo "== pending (signoff/pending)"
 	@cat signoff/pending
-	signoff run $(CONFIG)
+	@echo "== signoff run on $$(nproc) cores"
+	TIMEFORMAT='signoff run: wall %R s, cpu %U s user and %S s system'; time signoff run $(CONFIG)
 
 fivecode: all
 	signoff sim $(CONFIG) fivecode --corner $(CORNER)
@@ -26,6 +28,10 @@ fivecode: all
 memory: all
 	mkdir -p runs
 	bash -o pipefail -c 'signoff sim $(CONFIG) memory --corner $(CORNER) | tee runs/memory_$(CORNER).log'
+
+converge: all
+	$(PYTHON) benches/converge.py fivecode tt
+	$(PYTHON) benches/converge.py flip ss_cold
 
 budget:
 	$(PYTHON) -m model.budget

@@ -14,8 +14,10 @@ EDGE = 2e-9
 PIN_LOAD = "20f"
 SETTLE = 2e-6
 MAX_STEP = 2e-9
+RELTOL = 1e-4
 RAMP = 0.5e-6
 WORD_BITS = 12
+ENABLE_BITS = 13
 
 # each plate that a flip or a transfer can push past a junction
 PLATES = [
@@ -129,13 +131,22 @@ def supply_ramps(vdda_start=0.0, vddd_start=0.0, ramp=None):
     }
 
 
+def numerics():
+    """Step cap and reltol of the whole-circuit decks; ATHEL_TIGHT=1 halves the one and divides the
+    other by 3, for the convergence check."""
+    if os.environ.get("ATHEL_TIGHT", "0") == "1":
+        return MAX_STEP / 2, RELTOL / 3
+    return MAX_STEP, RELTOL
+
+
 def deck(title, stimulus, stop, measures, header, netlist, skew=True, cosim=True, clock=None, probes=(),
          supplies=None):
     supplies = supplies or supply_ramps()
+    max_step, reltol = numerics()
     controller = ""
     if cosim:
         controller = (ROOT / "benches" / "ctrl_cosim.inc").read_text().replace("$ROOT", str(ROOT))
-    controls = " ".join(f"ctl{bit}" for bit in range(16))
+    controls = " ".join(f"ctl{bit}" for bit in range(ENABLE_BITS))
     side = skew_side()
     lines = [
         title,
@@ -143,7 +154,7 @@ def deck(title, stimulus, stop, measures, header, netlist, skew=True, cosim=True
         f".include {netlist}",
         f".include {ROOT}/design/athel_analog.spice",
         controller,
-        f"xdut vdda vddd 0 vref vcm vout clk {controls} athel_analog",
+        f"xdut vdda vddd 0 vref vcm vout pclk {controls} athel_analog",
         # every node starts at 0 and the supplies ramp, so no latch is left at a false operating point
     ]
     for name, (start, ramp, level) in supplies.items():
@@ -164,13 +175,14 @@ def deck(title, stimulus, stop, measures, header, netlist, skew=True, cosim=True
         "i(vvdda)", "i(vvddd)", "i(vvref)", "i(vvcm)"] + [f"v({probe})" for probe in probes]
     lines += [
         # step control stays at ngspice's own: with the co-simulated controller it cuts trtol to 1;
-        # a looser control (xtrtol 7, or a charge floor of 0.1 or 1 pC) took up to five times fewer
-        # steps but stopped the runs with "timestep too small" (see the design notes, run time).
-        # steps are capped at 2 ns, the clock edge, because a 20 ns step that runs into an edge
-        # after a quiet stretch can make the newton iteration diverge
+        # xtrtol 7 or a charge floor of 0.1 or 1 pC took up to three times fewer steps but stopped
+        # the runs with "timestep too small" (see the design notes, run time). steps are capped at
+        # 2 ns, the clock edge, because a long step that runs into an edge after a quiet stretch
+        # can make the newton iteration diverge
+        f".options reltol={reltol:.3g}",
         ".control",
         "save " + " ".join(saved),
-        f"tran 20n {stop:.6e} 0 {MAX_STEP:.1e} uic",
+        f"tran 20n {stop:.6e} 0 {max_step:.1e} uic",
     ]
     for name, text in measures:
         if text.startswith("= "):

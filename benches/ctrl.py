@@ -61,13 +61,20 @@ def sequence():
     steps += [(1, 0, None, True)] * 4
     frame(4095)
     frame(None)
+
+    # reset asserted in cycle 19, which must still let cycle 0's phase clock through
+    frame(1)
+    steps += [(0, 0, None, True)] * 2
+    steps += [(1, 0, None, True)] * 4
+    frame(2730)
+    frame(None)
     return steps
 
 
-def vectors():
+def vectors(steps=None):
     controller = Controller()
     lines = []
-    for rst_n, strobe, word, check in sequence():
+    for rst_n, strobe, word, check in steps or sequence():
         high, low = controller.step(rst_n, strobe, word if strobe else 0)
         flags = (STROBE if strobe else 0) | (RST_N if rst_n else 0) | (CHECK if check else 0)
         if controller.running and controller.cycle == CLEAR_CYCLE:
@@ -88,6 +95,35 @@ def summary_figures(log, vector_count):
     return failures, unknown
 
 
+def simulate(run_dir, lines):
+    """Build the testbench in run_dir and run it on the vector lines; returns the log."""
+    run_dir = Path(run_dir)
+    vector_file = run_dir / "ctrl_vectors.hex"
+    vector_file.write_text("\n".join(lines) + "\n")
+
+    binary = run_dir / "athel_ctrl_tb.vvp"
+    build = subprocess.run(
+        ["iverilog", "-g2012", "-s", "athel_ctrl_tb", "-o", str(binary)] + [str(s) for s in SOURCES],
+        capture_output=True,
+        text=True,
+    )
+    (run_dir / "iverilog.log").write_text(build.stdout + build.stderr)
+    if build.returncode != 0:
+        raise RuntimeError(f"iverilog failed, see {run_dir / 'iverilog.log'}\n{build.stderr}")
+
+    sim = subprocess.run(
+        ["vvp", "-n", str(binary), f"+vectors={vector_file}", f"+count={len(lines)}"],
+        capture_output=True,
+        text=True,
+        cwd=run_dir,
+    )
+    log = sim.stdout + sim.stderr
+    (run_dir / "vvp.log").write_text(log)
+    if sim.returncode != 0:
+        raise RuntimeError(f"vvp failed, see {run_dir / 'vvp.log'}")
+    return log
+
+
 def main(argv):
     if len(argv) > 1:
         run_dir = Path(argv[1])
@@ -100,35 +136,14 @@ def main(argv):
     run_dir.mkdir(parents=True, exist_ok=True)
 
     lines = vectors()
-    vector_file = run_dir / "ctrl_vectors.hex"
-    vector_file.write_text("\n".join(lines) + "\n")
-
-    binary = run_dir / "athel_ctrl_tb.vvp"
-    build = subprocess.run(
-        ["iverilog", "-g2012", "-s", "athel_ctrl_tb", "-o", str(binary)] + [str(s) for s in SOURCES],
-        capture_output=True,
-        text=True,
-    )
-    (run_dir / "iverilog.log").write_text(build.stdout + build.stderr)
-    if build.returncode != 0:
-        print(f"error: iverilog failed, see {run_dir / 'iverilog.log'}", file=sys.stderr)
-        sys.stderr.write(build.stderr)
+    try:
+        log = simulate(run_dir, lines)
+    except RuntimeError as error:
+        print(f"error: {error}", file=sys.stderr)
         return 1
-
-    sim = subprocess.run(
-        ["vvp", "-n", str(binary), f"+vectors={vector_file}", f"+count={len(lines)}"],
-        capture_output=True,
-        text=True,
-        cwd=run_dir,
-    )
-    log = sim.stdout + sim.stderr
-    (run_dir / "vvp.log").write_text(log)
     for line in log.splitlines():
         if line.startswith(("mismatch:", "error:")):
             print(line, file=sys.stderr)
-    if sim.returncode != 0:
-        print(f"error: vvp failed, see {run_dir / 'vvp.log'}", file=sys.stderr)
-        return 1
     try:
         failures, unknown = summary_figures(log, len(lines))
     except ValueError as error:

@@ -14,8 +14,8 @@ FRAME = 20
 
 def probes():
     """Circuit nodes and the names that the checker reads them under."""
-    names = {"vdda": "vdda", "vddd": "vddd", "xdut.cclk": "clk_low", "xdut.clkh": "clk_high"}
-    for bit in range(16):
+    names = {"vdda": "vdda", "vddd": "vddd", "clk": "clk", "xdut.cpclk": "clk_low", "xdut.pclkh": "clk_high"}
+    for bit in range(13):
         names[f"xdut.c{bit}"] = f"ctl_low{bit}"
         names[f"xdut.e{bit}"] = f"e{bit}"
     for phase in PHASES:

@@ -1,5 +1,6 @@
 """Gate drives of the gates bench against their phase windows and the frame table."""
 
+import itertools
 import pathlib
 import sys
 
@@ -14,11 +15,14 @@ DELAY_LIMIT_NS = 200.0
 SKEW_LIMIT_NS = 20.0
 FRAME_CYCLES = 20
 
-PHASES = ["phi1", "phi1e", "phi2", "phi2e", "pre"]
+# the phase clock passes cycles 5 to 19 and the next frame's cycle 0
+RUNNING_CYCLES = range(5, FRAME_CYCLES + 1)
+
+PHASES = ["phi1", "phi1e", "phi2", "phi2e", "pre", "sample"]
 
 ENABLES = ["d1_c1ref", "d1_c1gnd", "d1_c2ref", "d1_c2gnd", "d1_flip",
            "d2_c1ref", "d2_c1gnd", "d2_c2ref", "d2_c2gnd", "d2_flip",
-           "samp", "cfrst", "pre", "cut", "s1", "xfer"]
+           "samp", "s1", "xfer"]
 PHI2_CLASS = {"s1", "xfer"}
 
 CHARGING = ["c1ref", "c1gnd", "c2ref", "c2gnd"]
@@ -34,23 +38,23 @@ for dac in ("d1", "d2"):
         DRIVES[f"{dac}_{gate}"] = _and("phi1", f"{dac}_{gate}")
     DRIVES[f"{dac}_sstar"] = (
         lambda flip: lambda phases, latched:
-        phases["phi2"] or (phases["phi1e"] and not latched[flip]))(f"{dac}_flip")
+        phases["phi2"] if latched[flip] else phases["sample"])(f"{dac}_flip")
 DRIVES["s1"] = _and("phi2", "s1")
 DRIVES["cs_out"] = _and("phi1", "samp")
 DRIVES["cs_cmr"] = _and("phi1e", "samp")
 DRIVES["cs_cml"] = _and("phi2", "xfer")
 DRIVES["cs_sum"] = _and("phi2e", "xfer")
-DRIVES["cf_in"] = lambda phases, latched: phases["phi2e"] or not latched["cut"]
-DRIVES["cf_out"] = lambda phases, latched: phases["phi2"] or not latched["cut"]
-DRIVES["cf_rst"] = _and("phi1", "cfrst")
-DRIVES["pre_out"] = _and("pre", "pre")
+DRIVES["cf_in"] = lambda phases, latched: phases["phi2e"] or not latched["samp"]
+DRIVES["cf_out"] = lambda phases, latched: phases["phi2"] or not latched["samp"]
+DRIVES["cf_rst"] = _and("phi1", "d1_flip")
+DRIVES["pre_out"] = _and("pre", "samp")
 
 # transmission gates have a complement line; the nmos-only gates have none
 COMPLEMENTED = {f"{dac}_{gate}" for dac in ("d1", "d2") for gate in ("c1ref", "c2ref", "flip")}
 COMPLEMENTED |= {"s1", "cs_out", "cf_out", "pre_out"}
 
-SHIFTER_INPUTS = ["clk_low"] + [f"ctl_low{i}" for i in range(16)]
-SHIFTER_OUTPUTS = ["clk_high"] + [f"e{i}" for i in range(16)]
+SHIFTER_INPUTS = ["clk_low"] + [f"ctl_low{i}" for i in range(len(ENABLES))]
+SHIFTER_OUTPUTS = ["clk_high"] + [f"e{i}" for i in range(len(ENABLES))]
 
 
 class WaveformError(Exception):
@@ -58,7 +62,7 @@ class WaveformError(Exception):
 
 
 def required_columns():
-    names = ["vdda", "vddd", "idda"] + SHIFTER_INPUTS + SHIFTER_OUTPUTS + PHASES
+    names = ["vdda", "vddd", "idda", "clk"] + SHIFTER_INPUTS + SHIFTER_OUTPUTS + PHASES
     for drive in DRIVES:
         names.append(drive)
         if drive in COMPLEMENTED:
@@ -119,17 +123,20 @@ def is_high(intervals, t):
     return any(a <= t <= b for a, b in intervals)
 
 
-def latched_steps(bit, open_intervals, clock_rises, words, next_cycle):
-    """Latch value as steps (time, value), each set at the edge that opens the latch.
-
-    The word of the cycle that the opening phase belongs to, or of the next
-    cycle for phi1-class enables, whose latch opens in the phi2 before.
-    """
+def enable_steps(bit, launches, words):
+    """Controller output of one enable as steps (time, value), each cycle's word set at its launch edge."""
     steps = [(-np.inf, False)]
-    for opening, _ in open_intervals:
-        cycle = int(np.searchsorted(clock_rises, opening, side="right")) - 1
-        word = words.get(cycle + (1 if next_cycle else 0), 0)
-        steps.append((opening, bool((word >> bit) & 1)))
+    for cycle, time in sorted(launches.items()):
+        steps.append((time, bool((words.get(cycle, 0) >> bit) & 1)))
+    return steps
+
+
+def latched_steps(input_steps, open_intervals):
+    """Latch output as steps: it follows its input while open and holds while closed."""
+    steps = [(-np.inf, False)]
+    for start, end in open_intervals:
+        steps.append((start, step_value(input_steps, start)))
+        steps += [(t, value) for t, value in input_steps[1:] if start < t < end]
     return steps
 
 
@@ -241,31 +248,52 @@ def analyze(columns, frames, table=frame_table):
     if not gaps or not earlies:
         raise WaveformError("no gap or early edge found")
 
-    # level-shifter delay
+    # clock cycles from the controller's own clk, which the phase clock leaves out in cycles 1 to 4
+    clock_edges = edges_of("clk", 0.5 * vddd)
+    clock_rises = np.array([t for t, d in clock_edges if d > 0])
+    clock_falls = np.array([t for t, d in clock_edges if d < 0])
+    if len(clock_rises) < FRAME_CYCLES + 1:
+        raise WaveformError("fewer clock cycles than one frame")
+
+    # level-shifter delay, for an enable from the opening of its latch if that comes later
     delays = []
     for source, target in zip(SHIFTER_INPUTS, SHIFTER_OUTPUTS):
+        opening = None
+        if target != "clk_high":
+            name = ENABLES[int(target[1:])]
+            opening = phase_intervals["phi1" if name in PHI2_CLASS else "phi2"]
         outputs = edges_of(target)
+        starts = []
         for t_in, direction in edges_of(source, 0.5 * vddd):
-            answer = [t for t, d in outputs if d == direction and t >= t_in]
-            if answer and answer[0] - t_in < DELAY_LIMIT_NS:
-                delays.append(answer[0] - t_in)
+            start = t_in
+            if opening is not None and not is_high(opening, t_in):
+                start = next((a for a, _ in opening if a > t_in), None)
+            # the controller's output cells are kit inverters, so an input falls as its enable rises
+            starts.append((start, -direction))
+        # input edges that meet one shut latch pass as one edge, or as none if they cancel
+        for start, group in itertools.groupby(starts, key=lambda item: item[0]):
+            group = list(group)
+            if start is None or len(group) % 2 == 0:
+                continue
+            direction = group[-1][1]
+            answer = [t for t, d in outputs if d == direction and t >= start]
+            if answer and answer[0] - start < DELAY_LIMIT_NS:
+                delays.append(answer[0] - start)
             else:
                 delays.append(DELAY_LIMIT_NS)
     if not delays:
         raise WaveformError("no level-shifter edge found")
 
     # mean vdda current over the last frame
-    clock_rises = np.array([t for t, d in edges_of("clk_high") if d > 0])
-    if len(clock_rises) < FRAME_CYCLES + 1:
-        raise WaveformError("fewer clock cycles than one frame")
     t0, t1 = clock_rises[-FRAME_CYCLES - 1], clock_rises[-1]
     window = (time >= t0) & (time <= t1)
     current, span = columns["idda"][window], time[window]
     charge = np.sum(0.5 * (current[1:] + current[:-1]) * np.diff(span))
     driver_ua = charge / (span[-1] - span[0]) * 1e6
 
-    # enables of the frame table, latched as the drivers do
+    # enables of the frame table, launched at the clk edges and latched as the shifters do
     words = {}
+    running = set()
     for t_frame, code in frames:
         first = int(np.searchsorted(clock_rises, t_frame - 10.0))
         if first + FRAME_CYCLES > len(clock_rises):
@@ -276,11 +304,18 @@ def analyze(columns, frames, table=frame_table):
             raise WaveformError(f"no frame table for code {code}: {error}")
         for cycle, word in enumerate(frame):
             words[first + cycle] = word
+        running.update(first + cycle for cycle in RUNNING_CYCLES)
+    rise_launches = dict(enumerate(clock_rises))
+    fall_launches = {}
+    for t_fall in clock_falls:
+        cycle = int(np.searchsorted(clock_rises, t_fall, side="right")) - 1
+        fall_launches[cycle + 1] = t_fall
     latch_steps = {}
     for bit, name in enumerate(ENABLES):
         phi2_class = name in PHI2_CLASS
+        launches = rise_launches if phi2_class else fall_launches
         opening = phase_intervals["phi1" if phi2_class else "phi2"]
-        latch_steps[name] = latched_steps(bit, opening, clock_rises, words, not phi2_class)
+        latch_steps[name] = latched_steps(enable_steps(bit, launches, words), opening)
     breakpoints = [t_settled[0]]
     for intervals in phase_intervals.values():
         for a, b in intervals:
@@ -289,11 +324,33 @@ def analyze(columns, frames, table=frame_table):
         breakpoints += [t for t, _ in steps[1:]]
     t_end = t_settled[-1]
 
-    samples = []
-    for name in ("phi1", "phi2", "pre"):
-        samples += [0.5 * (a + b) for a, b in phase_intervals[name] if b < t_end]
+    # one sample in the middle of each clk half, and one in each preset pulse
+    halves = []
+    for cycle, (t_rise, t_next) in enumerate(zip(clock_rises[:-1], clock_rises[1:])):
+        falls = clock_falls[(clock_falls > t_rise) & (clock_falls < t_next)]
+        if len(falls) != 1:
+            raise WaveformError(f"clk cycle at {t_rise:g} ns has {len(falls)} falling edges")
+        halves.append((0.5 * (t_rise + falls[0]), cycle in running))
+        halves.append((0.5 * (falls[0] + t_next), False))
+    samples = [t for t, _ in halves] + [0.5 * (a + b) for a, b in phase_intervals["pre"] if b < t_end]
 
-    window_violations = pulse_errors = 0
+    # phases run in the high half of a running cycle and rest in phi2 everywhere else
+    pulse_errors = 0
+    for t, phi1_half in halves:
+        expected = {"phi1": phi1_half, "phi1e": phi1_half, "phi2": not phi1_half,
+                    "phi2e": not phi1_half, "pre": False, "sample": True}
+        for name, level in expected.items():
+            if is_high(phase_intervals[name], t) != level:
+                pulse_errors += 1
+
+    # sample is the clock generator's own clock or phi2
+    window_violations = 0
+    allowed = merge([(a - LEAD_NS, b + LAG_NS)
+                     for a, b in intervals_of("clk_high") + phase_intervals["phi2"]])
+    for interval in phase_intervals["sample"]:
+        if outside_length((interval[0], min(interval[1], t_end)), allowed) > 0.05:
+            window_violations += 1
+
     drive_intervals, expected_intervals_by_drive = {}, {}
     skews = []
     for drive, logic in DRIVES.items():

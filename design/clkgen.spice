@@ -1,39 +1,43 @@
-.subckt clkgen clk phi1 phi1b phi1e phi2 phi2b phi2e pre vdda vss
+.subckt clkgen clk clkb phi1 phi1b phi1e phi2 phi2b phi2e pre preb sample vdda vss
 
-* clock input buffer
-Xclk_bar clkb clk vdda vss clkgen_inv
-Xclk_buf ck clkb vdda vss clkgen_inv
-Xck_bar ckb ck vdda vss clkgen_inv
+* clock from the shifter's latch pair
+* each side of the pair falls fast and rises slowly, so every early edge and every delay starts
+* from a falling side: clk falls at the falling edge, clkb at the rising edge
+Xck ck clkb vdda vss clkgen_inv_line
+Xckb ckb clk vdda vss clkgen_inv_line
 
-* early-edge delay
-Xck_delay ck ckdelay vdda vss clkgen_delay_early
-Xckb_delay ckb ckbdelay vdda vss clkgen_delay_early
+* early-edge delays, rc ramps read by one inverter each
+Xck_delay ckb ckdelay vdda vss clkgen_delay_early
+Xckb_delay ck ckbdelay vdda vss clkgen_delay_early
 
-* non-overlap feedback
-Xphi1_delay phi1 phi1delay vdda vss clkgen_delay_gap
-Xphi2_delay phi2 phi2delay vdda vss clkgen_delay_gap
-Xready1 ready1 phi2 phi2delay vdda vss clkgen_nor2
-Xready2 ready2 phi1 phi1delay vdda vss clkgen_nor2
+* non-overlap: a phase may rise one gap after the other has fallen
+Xready1 phi2 ready1 vdda vss clkgen_delay_gap
+Xready2 phi1 ready2 vdda vss clkgen_delay_gap
 
 * phase gates
-Xgate1e gate1e ck ready1 vdda vss clkgen_nand2
+Xgate1e gate1e clk ready1 vdda vss clkgen_nand2
 Xgate1 gate1 ckdelay ready1 vdda vss clkgen_nand2
-Xgate2e gate2e ckb ready2 vdda vss clkgen_nand2
+Xgate2e gate2e clkb ready2 vdda vss clkgen_nand2
 Xgate2 gate2 ckbdelay ready2 vdda vss clkgen_nand2
 
-* phase outputs; phi1 and phi2 also inverted, for the latches
-Xphi1e phi1e gate1e vdda vss clkgen_drive
+* phase drivers
+* each complement is driven from its phase, so a transmission gate's pmos turns off after its
+* nmos, as with the earlier drivers; with the complement leading, the five-code errors moved
+* by about an LSB
+Xphi1e phi1e gate1e vdda vss clkgen_drive_early
 Xphi1 phi1 gate1 vdda vss clkgen_drive
-Xphi1_bar phi1_mid gate1 vdda vss clkgen_inv
-Xphi1b phi1b phi1_mid vdda vss clkgen_drive
-Xphi2e phi2e gate2e vdda vss clkgen_drive
+Xphi1b phi1b phi1 vdda vss clkgen_drive
+Xphi2e phi2e gate2e vdda vss clkgen_drive_early
 Xphi2 phi2 gate2 vdda vss clkgen_drive
-Xphi2_bar phi2_mid gate2 vdda vss clkgen_inv
-Xphi2b phi2b phi2_mid vdda vss clkgen_drive
+Xphi2b phi2b phi2 vdda vss clkgen_drive
 
 * preset window
 * pre is taken straight from ready1 in one stage, so that it falls before phi1 can rise
 Xpre pre ckb phi2 ready1 vdda vss clkgen_nor3
+Xpreb preb pre vdda vss clkgen_inv_line
+
+* bottom-plate sampling line, ck or phi2: opens at the falling clk edge, closes with phi2
+Xsample sample ckb phi2b vdda vss clkgen_nand2_line
 
 * estimated wire loads across the driver block
 Cwire_phi1 phi1 vss 30f
@@ -43,11 +47,20 @@ Cwire_phi2 phi2 vss 30f
 Cwire_phi2b phi2b vss 30f
 Cwire_phi2e phi2e vss 30f
 Cwire_pre pre vss 15f
+Cwire_preb preb vss 15f
+Cwire_sample sample vss 20f
+Cwire_ck ck vss 5f
+Cwire_ckb ckb vss 5f
 .ends
 
 .subckt clkgen_inv out in vdda vss
 XP out in vdda vdda sg13_hv_pmos w=0.6u l=0.4u ng=1 m=1 ; twice the nmos for a mid-rail trip point
 XN out in vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1 ; near minimum, light internal loads
+.ends
+
+.subckt clkgen_inv_line out in vdda vss
+XP out in vdda vdda sg13_hv_pmos w=2.4u l=0.4u ng=2 m=1 ; drives two gates, a ramp and a pass gate or switch
+XN out in vss vss sg13_hv_nmos w=1.2u l=0.45u ng=1 m=1
 .ends
 
 .subckt clkgen_nand2 out a b vdda vss
@@ -57,11 +70,11 @@ XNA out a mid vss sg13_hv_nmos w=0.6u l=0.45u ng=1 m=1 ; doubled for the two-hig
 XNB mid b vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1 m=1 ; same as XNA
 .ends
 
-.subckt clkgen_nor2 out a b vdda vss
-XPA mid a vdda vdda sg13_hv_pmos w=1.2u l=0.4u ng=1 m=1 ; doubled for the two-high stack
-XPB out b mid vdda sg13_hv_pmos w=1.2u l=0.4u ng=1 m=1 ; same as XPA
-XNA out a vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1 ; one nmos pulls down, as the inverter
-XNB out b vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1 ; same as XNA
+.subckt clkgen_nand2_line out a b vdda vss
+XPA out a vdda vdda sg13_hv_pmos w=4.0u l=0.4u ng=2 m=1 ; drives a complement line through its pass gates and the phase driver
+XPB out b vdda vdda sg13_hv_pmos w=4.0u l=0.4u ng=2 m=1 ; same as XPA
+XNA out a mid vss sg13_hv_nmos w=4.0u l=0.45u ng=2 m=1 ; doubled for the two-high stack
+XNB mid b vss vss sg13_hv_nmos w=4.0u l=0.45u ng=2 m=1 ; same as XNA
 .ends
 
 .subckt clkgen_nor3 out a b c vdda vss
@@ -70,25 +83,29 @@ XPB mid2 b mid1 vdda sg13_hv_pmos w=3.6u l=0.4u ng=1 m=1 ; same as XPA
 XPC out c mid2 vdda sg13_hv_pmos w=3.6u l=0.4u ng=1 m=1 ; same as XPA
 XNA out a vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1 m=1 ; pre falls within about a gate delay of ready1
 XNB out b vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1 m=1 ; same as XNA
-XNC out c vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1 m=1 ; same as XNA
+XNC out c vss vss sg13_hv_nmos w=4.0u l=0.45u ng=2 m=1 ; ready1, so pre falls ahead of phi1b and the flip and cs_out pmos
 .ends
 
 .subckt clkgen_drive out in vdda vss
-XP out in vdda vdda sg13_hv_pmos w=4.0u l=0.4u ng=2 m=1 ; edges of about 1 ns into the driver gates and 30 fF of wire
+XP out in vdda vdda sg13_hv_pmos w=8.0u l=0.4u ng=4 m=1 ; edges of about 1 ns into 100 fF of switch gates through the pass gates
+XN out in vss vss sg13_hv_nmos w=4.0u l=0.45u ng=2 m=1 ; half the pmos width for equal edges
+.ends
+
+.subckt clkgen_drive_early out in vdda vss
+XP out in vdda vdda sg13_hv_pmos w=4.0u l=0.4u ng=2 m=1 ; two or three pass gates and their switch gates
 XN out in vss vss sg13_hv_nmos w=2.0u l=0.45u ng=1 m=1 ; half the pmos width for equal edges
 .ends
 
+* the delays are inverting: out is the input delayed and inverted
 .subckt clkgen_delay_early in out vdda vss
-* one rc ramp and two inverters; a chain of slow inverters took four times the simulation steps
+* one rc ramp and one inverter; a chain of slow inverters took four times the simulation steps
 XR in ramp vss rppd w=0.5u l=115u ; 60 kohm, with the cap 9 ns to mid-rail at tt
 XC ramp vss cap_cmim w=11.3u l=11.3u ; 190 fF, tracks the resistor only loosely, so 7 to 13 ns over the corners
-X1 n1 ramp vdda vss clkgen_inv
-X2 out n1 vdda vss clkgen_inv
+X1 out ramp vdda vss clkgen_inv
 .ends
 
 .subckt clkgen_delay_gap in out vdda vss
 XR in ramp vss rppd w=0.5u l=231u ; 120 kohm, 17 ns to mid-rail at tt
 XC ramp vss cap_cmim w=11.3u l=11.3u ; as in the early delay
-X1 n1 ramp vdda vss clkgen_inv
-X2 out n1 vdda vss clkgen_inv
+X1 out ramp vdda vss clkgen_inv_line ; ready drives three gates, one of them a line nand
 .ends

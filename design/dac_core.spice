@@ -21,9 +21,9 @@ xp1r top1 c1refb vref vdda sg13_hv_pmos w=6u l=0.4u
 xn2r top2 c2ref vref vss sg13_hv_nmos w=2u l=0.45u
 xp2r top2 c2refb vref vdda sg13_hv_pmos w=6u l=0.4u
 
-* charging gates to vss, nmos alone at 0 V
-xn1g top1 c1gnd vss vss sg13_hv_nmos w=2u l=0.45u
-xn2g top2 c2gnd vss vss sg13_hv_nmos w=2u l=0.45u
+* charging gates to vss, nmos alone at 0 V; narrow so that s* holds the bottom plate when both close on charged plates
+xn1g top1 c1gnd vss vss sg13_hv_nmos w=0.5u l=0.45u
+xn2g top2 c2gnd vss vss sg13_hv_nmos w=0.5u l=0.45u
 
 * s1, charge sharing; its channel charge splits evenly between equal plates
 xns1 top1 s1 top2 vss sg13_hv_nmos w=1u l=0.45u

@@ -1,55 +1,40 @@
-* enable latches and switch drivers; a transmission gate gets both lines, an nmos-only gate the true line alone
-.subckt drivers e0 e1 e2 e3 e4 e5 e6 e7 e8 e9 e10 e11 e12 e13 e14 e15
-+ phi1 phi1b phi1e phi2 phi2b phi2e pre
+* switch drivers: each gate line follows its phase line through a pass gate while its latched enable is high
+.subckt drivers e0 e0b e1 e1b e2 e2b e3 e3b e4 e4b e5 e5b e6 e6b e7 e7b e8 e8b e9 e9b e10 e10b
++ e11 e11b e12 e12b
++ phi1 phi1b phi1e phi2 phi2b phi2e pre preb sample
 + d1_c1ref d1_c1refb d1_c1gnd d1_c2ref d1_c2refb d1_c2gnd d1_flip d1_flipb d1_sstar
 + d2_c1ref d2_c1refb d2_c1gnd d2_c2ref d2_c2refb d2_c2gnd d2_flip d2_flipb d2_sstar
 + s1 s1b cs_out cs_outb cs_cmr cs_cml cs_sum cf_in cf_out cf_outb cf_rst pre_out pre_outb
 + vdda vss
 
-* enable latches, open in the opposite phase
-Xlatch_d1_c1ref e0 d1_c1ref_hold d1_c1ref_holdb phi2 phi2b vdda vss drivers_latch
-Xlatch_d1_c1gnd e1 d1_c1gnd_hold d1_c1gnd_holdb phi2 phi2b vdda vss drivers_latch
-Xlatch_d1_c2ref e2 d1_c2ref_hold d1_c2ref_holdb phi2 phi2b vdda vss drivers_latch
-Xlatch_d1_c2gnd e3 d1_c2gnd_hold d1_c2gnd_holdb phi2 phi2b vdda vss drivers_latch
-Xlatch_d1_flip e4 d1_flip_hold d1_flip_holdb phi2 phi2b vdda vss drivers_latch
-Xlatch_d2_c1ref e5 d2_c1ref_hold d2_c1ref_holdb phi2 phi2b vdda vss drivers_latch
-Xlatch_d2_c1gnd e6 d2_c1gnd_hold d2_c1gnd_holdb phi2 phi2b vdda vss drivers_latch
-Xlatch_d2_c2ref e7 d2_c2ref_hold d2_c2ref_holdb phi2 phi2b vdda vss drivers_latch
-Xlatch_d2_c2gnd e8 d2_c2gnd_hold d2_c2gnd_holdb phi2 phi2b vdda vss drivers_latch
-Xlatch_d2_flip e9 d2_flip_hold d2_flip_holdb phi2 phi2b vdda vss drivers_latch
-Xlatch_samp e10 samp_hold samp_holdb phi2 phi2b vdda vss drivers_latch
-Xlatch_cfrst e11 cfrst_hold cfrst_holdb phi2 phi2b vdda vss drivers_latch
-Xlatch_pre e12 pre_hold pre_holdb phi2 phi2b vdda vss drivers_latch
-Xlatch_cut e13 cut_hold cut_holdb phi2 phi2b vdda vss drivers_latch
-Xlatch_s1 e14 s1_hold s1_holdb phi1 phi1b vdda vss drivers_latch
-Xlatch_xfer e15 xfer_hold xfer_holdb phi1 phi1b vdda vss drivers_latch
+* dac1 charging and flip
+Xd1_c1ref d1_c1ref d1_c1refb phi1 phi1b e0 e0b vdda vss drivers_and2
+Xd1_c1gnd d1_c1gnd phi1 e1 e1b vdda vss drivers_and
+Xd1_c2ref d1_c2ref d1_c2refb phi1 phi1b e2 e2b vdda vss drivers_and2
+Xd1_c2gnd d1_c2gnd phi1 e3 e3b vdda vss drivers_and
+Xd1_flip d1_flip d1_flipb phi1 phi1b e4 e4b vdda vss drivers_and2
 
-* charging and flip gates; transmission gates take both lines, nmos-only gates the true line alone
-Xdrive_d1_c1ref d1_c1ref d1_c1refb phi1 d1_c1ref_hold vdda vss drivers_and2
-Xdrive_d1_c1gnd d1_c1gnd phi1 d1_c1gnd_hold vdda vss drivers_and
-Xdrive_d1_c2ref d1_c2ref d1_c2refb phi1 d1_c2ref_hold vdda vss drivers_and2
-Xdrive_d1_c2gnd d1_c2gnd phi1 d1_c2gnd_hold vdda vss drivers_and
-Xdrive_d1_flip d1_flip d1_flipb phi1 d1_flip_hold vdda vss drivers_and2
-Xdrive_d2_c1ref d2_c1ref d2_c1refb phi1 d2_c1ref_hold vdda vss drivers_and2
-Xdrive_d2_c1gnd d2_c1gnd phi1 d2_c1gnd_hold vdda vss drivers_and
-Xdrive_d2_c2ref d2_c2ref d2_c2refb phi1 d2_c2ref_hold vdda vss drivers_and2
-Xdrive_d2_c2gnd d2_c2gnd phi1 d2_c2gnd_hold vdda vss drivers_and
-Xdrive_d2_flip d2_flip d2_flipb phi1 d2_flip_hold vdda vss drivers_and2
+* dac2 charging and flip
+Xd2_c1ref d2_c1ref d2_c1refb phi1 phi1b e5 e5b vdda vss drivers_and2
+Xd2_c1gnd d2_c1gnd phi1 e6 e6b vdda vss drivers_and
+Xd2_c2ref d2_c2ref d2_c2refb phi1 phi1b e7 e7b vdda vss drivers_and2
+Xd2_c2gnd d2_c2gnd phi1 e8 e8b vdda vss drivers_and
+Xd2_flip d2_flip d2_flipb phi1 phi1b e9 e9b vdda vss drivers_and2
 
-* bottom-plate switches, nmos alone
-Xdrive_d1_sstar d1_sstar phi2 phi1e d1_flip_holdb vdda vss drivers_or_and
-Xdrive_d2_sstar d2_sstar phi2 phi1e d2_flip_holdb vdda vss drivers_or_and
+* bottom-plate switches: phi2 alone in a flip cycle, else the sampling line
+Xd1_sstar d1_sstar phi2 sample e4 e4b vdda vss drivers_mux
+Xd2_sstar d2_sstar phi2 sample e9 e9b vdda vss drivers_mux
 
 * shared switches
-Xdrive_s1 s1 s1b phi2 s1_hold vdda vss drivers_and2
-Xdrive_cs_out cs_out cs_outb phi1 samp_hold vdda vss drivers_and2
-Xdrive_cs_cmr cs_cmr phi1e samp_hold vdda vss drivers_and
-Xdrive_cs_cml cs_cml phi2 xfer_hold vdda vss drivers_and
-Xdrive_cs_sum cs_sum phi2e xfer_hold vdda vss drivers_and
-Xdrive_cf_in cf_in phi2e cut_holdb vdda vss drivers_or
-Xdrive_cf_out cf_out cf_outb phi2 cut_holdb vdda vss drivers_or2
-Xdrive_cf_rst cf_rst phi1 cfrst_hold vdda vss drivers_and
-Xdrive_pre pre_out pre_outb pre pre_hold vdda vss drivers_and2
+Xs1 s1 s1b phi2 phi2b e11 e11b vdda vss drivers_and2
+Xcs_out cs_out cs_outb phi1 phi1b e10 e10b vdda vss drivers_and2
+Xcs_cmr cs_cmr phi1e e10 e10b vdda vss drivers_and
+Xcs_cml cs_cml phi2 e12 e12b vdda vss drivers_and
+Xcs_sum cs_sum phi2e e12 e12b vdda vss drivers_and
+Xcf_in cf_in phi2e e10 e10b vdda vss drivers_or
+Xcf_out cf_out cf_outb phi2 phi2b e10 e10b vdda vss drivers_or2
+Xcf_rst cf_rst phi1 e4 e4b vdda vss drivers_and
+Xpre_out pre_out pre_outb pre preb e10 e10b vdda vss drivers_and2
 
 * estimated wire loads inside the block
 Cwire_d1_c1ref d1_c1ref vss 5f
@@ -85,60 +70,40 @@ Cwire_pre_out pre_out vss 5f
 Cwire_pre_outb pre_outb vss 5f
 .ends
 
-* latch, transparent while clock is high
-.subckt drivers_latch d q qb clock clockb vdda vss
-XPI d clockb x vdda sg13_hv_pmos w=0.3u l=0.4u ng=1 m=1 ; minimum, the enable has most of a half-cycle to pass
-XNI d clock x vss sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1 ; minimum, as XPI
-XPQB qb x vdda vdda sg13_hv_pmos w=0.6u l=0.4u ng=1 m=1 ; twice the nmos for a mid-rail trip point
-XNQB qb x vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1 ; minimum, one gate of load
-XPQ q qb vdda vdda sg13_hv_pmos w=0.6u l=0.4u ng=1 m=1 ; as XPQB, drives up to four logic inputs
-XNQ q qb vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1 ; as XNQB
-XPF q clock x vdda sg13_hv_pmos w=0.3u l=0.4u ng=1 m=1 ; minimum, holds x while closed
-XNF q clockb x vss sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1 ; minimum, as XPF
+* out = phase and enable
+.subckt drivers_and out phase en enb vdda vss
+XN out en phase vss sg13_hv_nmos w=1.0u l=0.45u ng=1 m=1 ; pass gate, a few kohm into at most 30 fF of switch gate
+XP out enb phase vdda sg13_hv_pmos w=2.0u l=0.4u ng=1 m=1 ; passes the top of the phase swing
+XK out enb vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1 ; holds the line low while the pass gate is off
 .ends
 
-* out = phase and hold, for an nmos-only switch
-.subckt drivers_and out phase hold vdda vss
-XPA nout phase vdda vdda sg13_hv_pmos w=0.6u l=0.4u ng=1 m=1 ; nand pull-up, one device drives the line inverter
-XPB nout hold vdda vdda sg13_hv_pmos w=0.6u l=0.4u ng=1 m=1 ; same as XPA
-XNA nout phase mid vss sg13_hv_nmos w=0.6u l=0.45u ng=1 m=1 ; doubled for the two-high stack
-XNB mid hold vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1 m=1 ; same as XNA
-Xout out nout vdda vss drivers_line
+* out = phase and enable, outb its complement from the complement phase line
+.subckt drivers_and2 out outb phase phaseb en enb vdda vss
+Xand out phase en enb vdda vss drivers_and
+XN outb en phaseb vss sg13_hv_nmos w=1.0u l=0.45u ng=1 m=1 ; as in drivers_and
+XP outb enb phaseb vdda sg13_hv_pmos w=2.0u l=0.4u ng=1 m=1 ; as in drivers_and
+XK outb en vdda vdda sg13_hv_pmos w=0.3u l=0.4u ng=1 m=1 ; holds the complement high while the pass gate is off
 .ends
 
-* out = phase and hold, outb its complement for a transmission gate; outb follows out by one line inverter
-.subckt drivers_and2 out outb phase hold vdda vss
-Xand out phase hold vdda vss drivers_and
-Xoutb outb out vdda vss drivers_line
+* out = phase or not enable
+.subckt drivers_or out phase en enb vdda vss
+XN out en phase vss sg13_hv_nmos w=1.0u l=0.45u ng=1 m=1 ; as in drivers_and
+XP out enb phase vdda sg13_hv_pmos w=2.0u l=0.4u ng=1 m=1 ; as in drivers_and
+XK out en vdda vdda sg13_hv_pmos w=1.0u l=0.4u ng=1 m=1 ; keeps the switch on while the enable is low
 .ends
 
-* out = phase or enable, for an nmos-only switch
-.subckt drivers_or out phase enable vdda vss
-XPA mid phase vdda vdda sg13_hv_pmos w=1.2u l=0.4u ng=1 m=1 ; nor stack, doubled
-XPB nout enable mid vdda sg13_hv_pmos w=1.2u l=0.4u ng=1 m=1 ; same as XPA
-XNA nout phase vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1 ; nor pull-down, one device
-XNB nout enable vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1 ; same as XNA
-Xout out nout vdda vss drivers_line
+* out = phase or not enable, with its complement
+.subckt drivers_or2 out outb phase phaseb en enb vdda vss
+Xor out phase en enb vdda vss drivers_or
+XN outb en phaseb vss sg13_hv_nmos w=1.0u l=0.45u ng=1 m=1 ; as in drivers_and
+XP outb enb phaseb vdda sg13_hv_pmos w=2.0u l=0.4u ng=1 m=1 ; as in drivers_and
+XK outb enb vss vss sg13_hv_nmos w=1.0u l=0.45u ng=1 m=1 ; keeps the pmos of the switch on while the enable is low
 .ends
 
-* out = phase or enable, with its complement for a transmission gate
-.subckt drivers_or2 out outb phase enable vdda vss
-Xor out phase enable vdda vss drivers_or
-Xoutb outb out vdda vss drivers_line
-.ends
-
-* out = phase or (early and enable), for the nmos-only bottom-plate switch
-.subckt drivers_or_and out phase early enable vdda vss
-XPA mid phase vdda vdda sg13_hv_pmos w=1.2u l=0.4u ng=1 m=1 ; aoi21 pull-up, at most two high
-XPB nout early mid vdda sg13_hv_pmos w=1.2u l=0.4u ng=1 m=1 ; same as XPA
-XPC nout enable mid vdda sg13_hv_pmos w=1.2u l=0.4u ng=1 m=1 ; same as XPA
-XNA nout phase vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1 m=1 ; aoi21 pull-down, sized for the two-high branch
-XNB nout early midn vss sg13_hv_nmos w=0.6u l=0.45u ng=1 m=1 ; two-high branch, doubled
-XNC midn enable vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1 m=1 ; same as XNB
-Xout out nout vdda vss drivers_line
-.ends
-
-.subckt drivers_line out in vdda vss
-XP out in vdda vdda sg13_hv_pmos w=2.4u l=0.4u ng=2 m=1 ; 105 fF of switch gates and wire in about 2 ns at ss_hot
-XN out in vss vss sg13_hv_nmos w=1.0u l=0.45u ng=1 m=1 ; matches the pmos so both lines of a pair swing alike
+* out = a when the enable is high, else b
+.subckt drivers_mux out a b en enb vdda vss
+XNA out en a vss sg13_hv_nmos w=1.0u l=0.45u ng=1 m=1 ; pass gate from a
+XPA out enb a vdda sg13_hv_pmos w=2.0u l=0.4u ng=1 m=1 ; same as XNA
+XNB out enb b vss sg13_hv_nmos w=1.0u l=0.45u ng=1 m=1 ; pass gate from b
+XPB out en b vdda sg13_hv_pmos w=2.0u l=0.4u ng=1 m=1 ; same as XNB
 .ends

@@ -3,7 +3,8 @@ module athel_ctrl (
     input  logic        rst_n,
     input  logic        strobe,
     input  logic [11:0] y,
-    output logic [15:0] ctl
+    output logic [12:0] ctl,
+    output logic        phase_clk
 );
 
   localparam int FRAME = 20;
@@ -31,10 +32,13 @@ module athel_ctrl (
   logic [3:0] bit_index;
   logic dac1_bit, dac1_mode, dac2_bit, dac2_mode;
 
-  logic [13:0] phi1_target;
-  logic [13:0] phi1_hold;
-  logic [13:0] phi1_out;
+  logic [10:0] phi1_target;
+  logic [10:0] phi1_hold;
+  logic [10:0] phi1_out;
   logic [1:0] phi2_out;
+
+  logic run;
+  logic run_latched;
 
   assign ctl = {phi2_out, phi1_out};
 
@@ -170,16 +174,9 @@ module athel_ctrl (
         phi1_target[3:0] = charge(dac1_bit, dac1_mode);
         phi1_target[8:5] = charge(dac2_bit, dac2_mode);
       end
-      if (target == HOLD1) begin
-        phi1_target[4] = 1'b1;
-        phi1_target[11] = 1'b1;
-      end
+      if (target == HOLD1) phi1_target[4] = 1'b1;
       if (target == HOLD2) phi1_target[9] = 1'b1;
-      if (target == HOLD1 || target == HOLD2) begin
-        phi1_target[10] = 1'b1;
-        phi1_target[12] = 1'b1;
-        phi1_target[13] = 1'b1;
-      end
+      if (target == HOLD1 || target == HOLD2) phi1_target[10] = 1'b1;
     end
   end
 
@@ -199,5 +196,16 @@ module athel_ctrl (
       phi2_out[0] <= active && next_cycle >= CLEAR && next_cycle <= LAST_BIT;
       phi2_out[1] <= active && next_cycle >= HOLD1;
     end
+
+  // phase clock gate, decided a cycle ahead
+  // run takes no asynchronous reset, so an rst_n asserted in cycle 19 still lets cycle 0's
+  // high half through to end h4.
+  always_ff @(posedge clk)
+    run <= reset_n && active && next_cycle >= CLEAR - 1 && next_cycle <= HOLD2;
+
+  always_latch
+    if (!clk) run_latched <= run;
+
+  assign phase_clk = clk & run_latched;
 
 endmodule

@@ -2,7 +2,7 @@
 
 module athel_ctrl_cosim (
     input  [14:0] din,
-    output [15:0] dout
+    output [13:0] dout
 );
 
   athel_ctrl ctrl (
@@ -10,7 +10,8 @@ module athel_ctrl_cosim (
       .rst_n(din[13]),
       .strobe(din[12]),
       .y(din[11:0]),
-      .ctl(dout)
+      .ctl(dout[12:0]),
+      .phase_clk(dout[13])
   );
 
 endmodule

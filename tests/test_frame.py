@@ -4,10 +4,13 @@ from model.frame import (
     BIT,
     ENABLES,
     FRAME_CYCLES,
+    PHASE_CLOCK_BIT,
     PHI1_MASK,
+    PHI2_MASK,
     Controller,
     cycle_enables,
     pin_halves,
+    pin_word,
     plain_switching,
 )
 from model.splitter import split, switching
@@ -18,10 +21,12 @@ def high_in(enables, name):
 
 
 def test_enable_order():
-    assert len(ENABLES) == 16
-    assert ENABLES[0] == "d1_c1ref" and ENABLES[9] == "d2_flip"
-    assert ENABLES[14] == "s1" and ENABLES[15] == "xfer"
-    assert PHI1_MASK == 0x3FFF
+    assert len(ENABLES) == 13
+    assert ENABLES[0] == "d1_c1ref" and ENABLES[4] == "d1_flip" and ENABLES[9] == "d2_flip"
+    assert ENABLES[10] == "samp" and ENABLES[11] == "s1" and ENABLES[12] == "xfer"
+    assert PHI1_MASK == 0x7FF
+    assert PHI2_MASK == 0x1800
+    assert PHASE_CLOCK_BIT == 13
 
 
 def test_fixed_cycles():
@@ -30,8 +35,7 @@ def test_fixed_cycles():
     assert high_in(enables, "d2_c2gnd") == [5]
     assert high_in(enables, "d1_flip") == [18]
     assert high_in(enables, "d2_flip") == [19]
-    assert high_in(enables, "cfrst") == [18]
-    for name in ("samp", "pre", "cut", "xfer"):
+    for name in ("samp", "xfer"):
         assert high_in(enables, name) == [18, 19]
     assert high_in(enables, "s1") == list(range(5, 18))
     assert all(word == 0 for word in enables[:5])
@@ -73,10 +77,28 @@ def test_plain_switching_uses_c1_only():
 def test_phi1_enables_lead_by_half_a_cycle():
     halves = pin_halves(5)
     enables = cycle_enables(5)
-    assert halves[2 * 5] == enables[5]
+    assert halves[2 * 5] == enables[5] | 1 << PHASE_CLOCK_BIT
     assert halves[2 * 5 + 1] & PHI1_MASK == enables[6] & PHI1_MASK
-    assert halves[2 * 5 + 1] >> 14 == enables[5] >> 14
-    assert halves[2 * 19 + 1] == enables[19] & ~PHI1_MASK
+    assert halves[2 * 5 + 1] & PHI2_MASK == enables[5] & PHI2_MASK
+    assert halves[2 * 19 + 1] == enables[19] & PHI2_MASK
+    assert halves[2 * 19 + 1] == 1 << BIT["xfer"]
+
+
+def phase_clock_cycles(halves):
+    return [k // 2 for k, word in enumerate(halves) if word >> PHASE_CLOCK_BIT & 1]
+
+
+def test_phase_clock_runs_in_cycles_that_switch():
+    assert phase_clock_cycles(pin_halves(2047)) == [0] + list(range(5, 20))
+    assert phase_clock_cycles(pin_halves(2047, after_frame=False)) == list(range(5, 20))
+    # only ever in the clk-high half
+    assert all(word >> PHASE_CLOCK_BIT == 0 for word in pin_halves(4095)[1::2])
+
+
+def test_pin_word_known_answer():
+    assert pin_word(0x1C10, 0x0005) == (0x1C10, 0x1805)
+    assert pin_word(0x1C10, 0x0005, True) == (0x3C10, 0x1805)
+    assert pin_word(0x0005, 0x1C10) == (0x0005, 0x0410)
 
 
 def run(controller, steps):
@@ -89,12 +111,11 @@ def test_controller_refresh_and_strobe():
     assert all(half == (0, 0) for half in idle)
 
     first = run(controller, [(1, 1, 100)] + [(1, 0, 0)] * 19)
-    expected = pin_halves(100)
-    assert [h for pair in first for h in pair] == expected
+    assert [h for pair in first for h in pair] == pin_halves(100, after_frame=False)
 
     # a strobe inside the frame loads the next frame's word only
     second = run(controller, [(1, 0, 0)] * 9 + [(1, 1, 3000)] + [(1, 0, 0)] * 10)
-    assert [h for pair in second for h in pair] == expected
+    assert [h for pair in second for h in pair] == pin_halves(100)
     third = run(controller, [(1, 0, 0)] * FRAME_CYCLES)
     assert [h for pair in third for h in pair] == pin_halves(3000)
 
@@ -104,7 +125,20 @@ def test_controller_ignores_strobe_before_release():
     early = run(controller, [(0, 0, 0), (1, 1, 5), (1, 1, 5), (1, 0, 0), (1, 0, 0)])
     assert all(half == (0, 0) for half in early)
     late = run(controller, [(1, 1, 7)] + [(1, 0, 0)] * 19)
-    assert [h for pair in late for h in pair] == pin_halves(7)
+    assert [h for pair in late for h in pair] == pin_halves(7, after_frame=False)
+
+
+@pytest.mark.parametrize("cycle, phase_clock", [(19, 1), (3, 0), (4, 1), (0, 0)])
+def test_reset_keeps_the_phase_clock_decided_before_it(cycle, phase_clock):
+    # rst_n asserted in a cycle, so low at the edge that starts the next one
+    controller = Controller()
+    run(controller, [(0, 0, 0)] * 2 + [(1, 0, 0)] * 2 + [(1, 1, 2731)] + [(1, 0, 0)] * (FRAME_CYCLES + cycle))
+    assert controller.cycle == cycle
+    assert controller.step(0, 0, 0) == (phase_clock << PHASE_CLOCK_BIT, 0)
+    assert controller.step(0, 0, 0) == (0, 0)
+    assert run(controller, [(1, 0, 0)] * 2) == [(0, 0)] * 2
+    released = run(controller, [(1, 1, 2731)] + [(1, 0, 0)] * 19)
+    assert [h for pair in released for h in pair] == pin_halves(2731, after_frame=False)
 
 
 def test_controller_garbled_inputs_fail():

@@ -4,6 +4,8 @@ import pathlib
 import numpy as np
 import pytest
 
+from model.frame import ENABLES
+
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 spec = importlib.util.spec_from_file_location("gates_check", ROOT / "benches" / "gates_check.py")
 gates_check = importlib.util.module_from_spec(spec)
@@ -15,15 +17,38 @@ PERIOD = 500.0
 START = 500.0
 CYCLES = 24
 LAG = 2.0
+CLOCK_LEAD = 5.0
+LAUNCH = 2.0
+RUNNING = range(5, 21)
+
+# the fixture's own frame table: a clear, two charging steps, h1 and h3
+SCHEDULE = {
+    5: ["d1_c1gnd", "d1_c2gnd", "d2_c1gnd", "d2_c2gnd", "s1"],
+    6: ["d1_c1ref", "d2_c2ref", "s1"],
+    7: ["d1_c2gnd", "d2_c1ref", "s1"],
+    18: ["d1_flip", "samp", "xfer"],
+    19: ["d2_flip", "samp", "xfer"],
+}
+
+
+def lows_to_highs(lows, end):
+    """High intervals of a line that is high on [0, end] except in lows."""
+    highs, start = [], 0.0
+    for a, b in sorted(lows):
+        highs.append((start, a))
+        start = b
+    highs.append((start, end))
+    return highs
 
 
 class Bench:
-    """Ideal waveforms of a short sequence, as high intervals in ns."""
+    """Ideal waveforms of one frame, as high intervals in ns."""
 
-    def __init__(self, gaps=None, earlies=None, shifter_delays=None):
+    def __init__(self, gaps=None, earlies=None, shifter_delays=None, running=RUNNING):
         self.gaps = gaps or {}
         self.earlies = earlies or {}
         self.shifter_delays = shifter_delays or {}
+        self.running = sorted(running)
         self.high = {}
         self.levels = {}
         self.current = [(0.0, 20e-6)]
@@ -35,70 +60,91 @@ class Bench:
     def early(self, k):
         return self.earlies.get(k, 9.0)
 
+    def phi2_after(self, k, early=False):
+        """The phi2 (or phi2e) interval that starts in the low half of running cycle k."""
+        later = [c for c in self.running if c > k]
+        if not later:
+            return (self.phi2_rise[k], self.end)
+        ends = self.phi2e_fall if early else self.phi2_fall
+        return (self.phi2_rise[k], ends[later[0]])
+
     def build(self):
         rises = [START + k * PERIOD for k in range(CYCLES + 1)]
         self.rise = rises
-        phases = {name: [] for name in ("phi1", "phi1e", "phi2", "phi2e", "pre")}
-        phases["phi2"].append((0.0, START + 2 + self.early(0)))
-        phases["phi2e"].append((0.0, START + 2))
-        for k in range(CYCLES):
-            phi2_fall = rises[k] + 2 + self.early(k)
-            phi1_rise = phi2_fall + self.gap(k)
-            phi1e_fall = rises[k] + PERIOD / 2 + 2
-            phi1_fall = phi1e_fall + self.early(k)
-            phi2_rise = phi1_fall + self.gap(k)
-            phi2e_fall = rises[k + 1] + 2
-            phases["phi1"].append((phi1_rise, phi1_fall))
-            phases["phi1e"].append((phi1_rise, phi1e_fall))
-            phases["phi2"].append((phi2_rise, phi2e_fall + self.early(k + 1)))
-            phases["phi2e"].append((phi2_rise, phi2e_fall))
-            phases["pre"].append((phi2_fall + 0.5, phi1_rise - 0.5))
+        self.end = START + (CYCLES + 1) * PERIOD + 100
+        self.phi1, self.phi1e, self.pre = {}, {}, {}
+        self.phi2_rise, self.phi2_fall, self.phi2e_fall, self.ck_fall = {}, {}, {}, {}
+        for k in self.running:
+            self.phi2e_fall[k] = rises[k] + 2
+            self.phi2_fall[k] = self.phi2e_fall[k] + self.early(k)
+            phi1_rise = self.phi2_fall[k] + self.gap(k)
+            self.ck_fall[k] = rises[k] + PERIOD / 2 + 2
+            phi1_fall = self.ck_fall[k] + self.early(k)
+            self.phi2_rise[k] = phi1_fall + self.gap(k)
+            self.phi1[k] = (phi1_rise, phi1_fall)
+            self.phi1e[k] = (phi1_rise, self.ck_fall[k])
+            self.pre[k] = (self.phi2_fall[k] + 0.5, phi1_rise - 0.5)
+
+        # the phases rest in phi2 wherever the phase clock has no high half
+        p1 = self.phi1
+        phases = {
+            "phi1": [p1[k] for k in self.running],
+            "phi1e": [self.phi1e[k] for k in self.running],
+            "phi2": lows_to_highs([(self.phi2_fall[k], self.phi2_rise[k]) for k in self.running], self.end),
+            "phi2e": lows_to_highs([(self.phi2e_fall[k], self.phi2_rise[k]) for k in self.running], self.end),
+            "pre": [self.pre[k] for k in self.running],
+            "sample": lows_to_highs([(self.ck_fall[k], self.phi2_rise[k]) for k in self.running], self.end),
+        }
         self.phases = phases
         for name, intervals in phases.items():
             self.set(name, intervals, VDDA)
-        self.set("clk_high", [(r, r + PERIOD / 2) for r in rises], VDDA)
-        self.set("clk_low", self.shift([(r, r + PERIOD / 2) for r in rises],
-                                       -self.shifter_delays.get("clk", 3.0)), VDDD)
+        clock = [(r, r + PERIOD / 2) for r in rises]
+        self.set("clk", self.shift(clock, -CLOCK_LEAD), VDDD)
+        phase_clock = [(rises[k], rises[k] + PERIOD / 2) for k in self.running]
+        self.set("clk_high", phase_clock, VDDA)
+        # the shifter inputs come from inverters, so they are low while their enable is high
+        self.set("clk_low", self.shift(phase_clock, -self.shifter_delays.get("clk", 3.0)), -VDDD)
 
-        # enables: cycle 3 clears both pairs, cycle 4 charges, cycle 5 flips DAC1 with the summer
-        phi1_class = {"d1_c1gnd": [3], "d1_c2gnd": [3], "d2_c1gnd": [3], "d2_c2gnd": [3],
-                      "d1_c1ref": [4], "d2_c2ref": [4],
-                      "d1_flip": [5], "samp": [5], "cfrst": [5], "pre": [5], "cut": [5]}
-        phi2_class = {"s1": [3, 4], "xfer": [5]}
-        for i, name in enumerate(gates_check.ENABLES):
-            intervals = []
-            for k in phi1_class.get(name, []):
-                intervals.append((rises[k - 1] + PERIOD / 2 + 5, rises[k] + PERIOD / 2 + 5))
-            for k in phi2_class.get(name, []):
-                intervals.append((rises[k] + 5, rises[k + 1] + 5))
-            self.set(f"e{i}", intervals, VDDA)
+        # enables launched at the controller's clk, each through its shifter's latch
+        bit = {name: i for i, name in enumerate(gates_check.ENABLES)}
+        for name, i in bit.items():
+            phi2_class = name in gates_check.PHI2_CLASS
+            cycles = sorted(k for k, names in SCHEDULE.items() if name in names)
+            launch = LAUNCH - CLOCK_LEAD + (0.0 if phi2_class else PERIOD / 2 - PERIOD)
+            inputs = [(rises[k] + launch, rises[k] + PERIOD + launch) for k in cycles]
+            inputs = gates_check.merge(inputs)
+            opening = phases["phi1" if phi2_class else "phi2"]
             delay = self.shifter_delays.get(i, 4.0)
-            self.set(f"ctl_low{i}", self.shift(intervals, -delay), VDDD)
+            self.set(f"ctl_low{i}", inputs, -VDDD)
+            self.set(f"e{i}", [(self.through(a, opening) + delay, self.through(b, opening) + delay)
+                               for a, b in inputs], VDDA)
 
-        p = phases
         drives = {name: [] for name in gates_check.DRIVES}
-        for name in ("d1_c1gnd", "d1_c2gnd", "d2_c1gnd", "d2_c2gnd"):
-            drives[name] = [p["phi1"][3]]
-        drives["d1_c1ref"] = [p["phi1"][4]]
-        drives["d2_c2ref"] = [p["phi1"][4]]
-        drives["d1_flip"] = [p["phi1"][5]]
-        drives["s1"] = [p["phi2"][4], p["phi2"][5]]
-        drives["cs_out"] = [p["phi1"][5]]
-        drives["cs_cmr"] = [p["phi1e"][5]]
-        drives["cs_cml"] = [p["phi2"][6]]
-        drives["cs_sum"] = [p["phi2e"][6]]
-        drives["cf_rst"] = [p["phi1"][5]]
-        drives["pre_out"] = [p["pre"][5]]
-        for dac in ("d1", "d2"):
-            sstar = list(p["phi2"])
-            sstar += [w for k, w in enumerate(p["phi1e"]) if not (dac == "d1" and k == 5)]
-            drives[f"{dac}_sstar"] = gates_check.merge(sstar)
-        end = START + (CYCLES + 1) * PERIOD
-        drives["cf_in"] = [(0.0, p["phi2e"][5][1]), (p["phi2e"][6][0], end)]
-        drives["cf_out"] = [(0.0, p["phi2"][5][1]), (p["phi2"][6][0], end)]
+        for name, cycles in (("d1_c1gnd", [5]), ("d1_c2gnd", [5, 7]), ("d2_c1gnd", [5]),
+                             ("d2_c2gnd", [5]), ("d1_c1ref", [6]), ("d2_c2ref", [6]),
+                             ("d2_c1ref", [7]), ("d1_flip", [18]), ("d2_flip", [19]),
+                             ("cs_out", [18, 19]), ("cf_rst", [18])):
+            drives[name] = [p1[k] for k in cycles]
+        drives["cs_cmr"] = [self.phi1e[18], self.phi1e[19]]
+        drives["s1"] = [self.phi2_after(k) for k in (5, 6, 7)]
+        drives["cs_cml"] = [self.phi2_after(k) for k in (18, 19)]
+        drives["cs_sum"] = [self.phi2_after(k, early=True) for k in (18, 19)]
+        drives["pre_out"] = [self.pre[18], self.pre[19]]
+        drives["cf_in"] = lows_to_highs([(self.phi2e_fall[k], self.phi2_rise[k]) for k in (18, 19)], self.end)
+        drives["cf_out"] = lows_to_highs([(self.phi2_fall[k], self.phi2_rise[k]) for k in (18, 19)], self.end)
+        for dac, flip in (("d1", 18), ("d2", 19)):
+            lows = [((self.phi2_fall if k == flip else self.ck_fall)[k], self.phi2_rise[k]) for k in self.running]
+            drives[f"{dac}_sstar"] = lows_to_highs(lows, self.end)
         self.drives = drives
         for name, intervals in drives.items():
             self.set_drive(name, self.shift(intervals, LAG))
+
+    @staticmethod
+    def through(t, opening):
+        """When an input edge at t passes a latch that is open in the opening intervals."""
+        if any(a <= t <= b for a, b in opening):
+            return t
+        return min([a for a, _ in opening if a > t], default=np.inf)
 
     @staticmethod
     def shift(intervals, delta):
@@ -114,7 +160,7 @@ class Bench:
         self.set(name + "b", intervals if complement is None else complement, -VDDA)
 
     def table(self):
-        end = START + (CYCLES + 1) * PERIOD + 100
+        end = self.end
         points = {0.0, end}
         vertices = {}
         for name, intervals in self.high.items():
@@ -126,8 +172,9 @@ class Bench:
                 if a > 0:
                     times += [a - 0.5, a + 0.5]
                     values += [low, high]
-                times += [b - 0.5, b + 0.5]
-                values += [high, low]
+                if b < end:
+                    times += [b - 0.5, b + 0.5]
+                    values += [high, low]
             times.append(end)
             values.append(values[-1])
             vertices[name] = (np.array(times), np.array(values))
@@ -155,13 +202,10 @@ class Bench:
 
 
 def schedule(code):
-    """Frame table of the fixture, which starts at the first clock edge."""
+    """Frame table of the fixture, whose frame starts at the first clock edge."""
     bit = {name: i for i, name in enumerate(gates_check.ENABLES)}
-    cycles = {3: ["d1_c1gnd", "d1_c2gnd", "d2_c1gnd", "d2_c2gnd", "s1"],
-              4: ["d1_c1ref", "d2_c2ref", "s1"],
-              5: ["d1_flip", "samp", "cfrst", "pre", "cut", "xfer"]}
     words = [0] * gates_check.FRAME_CYCLES
-    for cycle, names in cycles.items():
+    for cycle, names in SCHEDULE.items():
         words[cycle] = sum(1 << bit[name] for name in names)
     return words
 
@@ -181,29 +225,45 @@ def test_correct_sequence_passes():
     assert result["pulse_errors"] == 0
     assert result["gap_min_ns"] == pytest.approx(15.0, abs=0.2)
     assert result["early_max_ns"] == pytest.approx(9.0, abs=0.2)
+    assert result["ls_delay_max_ns"] == pytest.approx(4.0, abs=0.2)
     assert result["skew_max_ns"] == pytest.approx(0.0, abs=0.1)
     assert result["driver_ua"] == pytest.approx(20.0, rel=1e-3)
 
 
+def test_enables_follow_the_model():
+    assert gates_check.ENABLES == list(ENABLES)
+
+
 def test_drive_three_ns_past_its_window_is_caught():
     bench = Bench()
-    a, b = bench.phases["phi1"][4]
+    a, b = bench.phi1[6]
     bench.set_drive("d1_c1ref", [(a + LAG, b + gates_check.LAG_NS + 3.0)])
     assert figures(bench)["window_violations"] == 1
 
 
 def test_drive_within_tolerance_passes():
     bench = Bench()
-    a, b = bench.phases["phi1"][4]
+    a, b = bench.phi1[6]
     bench.set_drive("d1_c1ref", [(a + LAG, b + gates_check.LAG_NS - 1.0)])
     assert figures(bench)["window_violations"] == 0
 
 
 def test_drive_rising_three_ns_early_is_caught():
     bench = Bench()
-    a, b = bench.phases["phi1e"][5]
-    bench.set_drive("cs_cmr", [(a - gates_check.LEAD_NS - 3.0, b + LAG)])
+    a, b = bench.phi1e[18]
+    bench.set_drive("cs_cmr", [(a - gates_check.LEAD_NS - 3.0, b + LAG), bench.shift([bench.phi1e[19]], LAG)[0]])
     assert figures(bench)["window_violations"] == 1
+
+
+@pytest.mark.parametrize("drive", ["cs_cmr", "cs_sum", "cf_in"])
+def test_drive_on_the_late_phase_instead_of_the_early_one_is_caught(drive):
+    # the early phases fall 9 ns ahead, past the 5 ns lag allowance
+    bench = Bench()
+    late = {"cs_cmr": [bench.phi1[18], bench.phi1[19]],
+            "cs_sum": [bench.phi2_after(18), bench.phi2_after(19)],
+            "cf_in": lows_to_highs([(bench.phi2_fall[k], bench.phi2_rise[k]) for k in (18, 19)], bench.end)}
+    bench.set_drive(drive, bench.shift(late[drive], LAG))
+    assert figures(bench)["window_violations"] == 2
 
 
 def test_missing_pulse_is_a_pulse_error():
@@ -214,7 +274,7 @@ def test_missing_pulse_is_a_pulse_error():
 
 def test_pulse_in_the_wrong_cycle_is_caught():
     bench = Bench()
-    bench.set_drive("d1_flip", bench.shift([bench.phases["phi1"][6]], LAG))
+    bench.set_drive("d1_flip", bench.shift([bench.phi1[19]], LAG))
     result = figures(bench)
     assert result["pulse_errors"] == 2
     assert result["window_violations"] == 1
@@ -222,17 +282,65 @@ def test_pulse_in_the_wrong_cycle_is_caught():
 
 def test_overlapping_charging_gates_are_caught():
     bench = Bench()
-    a, b = bench.phases["phi1"][4]
-    bench.set_drive("d1_c1gnd", [bench.phases["phi1"][3], (b - 5.0, b + 2.0)])
+    a, b = bench.phi1[6]
+    bench.set_drive("d1_c1gnd", [bench.phi1[5], (b - 5.0, b + 2.0)])
     assert figures(bench)["overlap_violations"] == 1
 
 
 def test_charging_gate_opening_before_sstar_is_caught():
     bench = Bench()
-    a, b = bench.phases["phi1e"][4]
-    sstar = [w for w in bench.drives["d2_sstar"] if w != (a, b)] + [(a, bench.phases["phi1"][4][1] + 4)]
-    bench.set_drive("d2_sstar", bench.shift(gates_check.merge(sstar), LAG))
+    lows = [(bench.ck_fall[k], bench.phi2_rise[k]) for k in bench.running if k != 19]
+    # S* of DAC2 opens only after its charging gate in cycle 6
+    lows = [(bench.phi1[6][1] + 4, bench.phi2_rise[6]) if low[0] == bench.ck_fall[6] else low for low in lows]
+    lows.append((bench.phi2_fall[19], bench.phi2_rise[19]))
+    bench.set_drive("d2_sstar", bench.shift(lows_to_highs(lows, bench.end), LAG))
     assert figures(bench)["order_violations"] == 1
+
+
+def test_sstar_sampling_in_a_flip_cycle_is_caught():
+    # DAC1's S* must follow phi2 in h1, not stay closed through the gap; the phi1 sample and the
+    # preset sample of cycle 18 both see it
+    bench = Bench()
+    lows = [(bench.ck_fall[k], bench.phi2_rise[k]) for k in bench.running]
+    bench.set_drive("d1_sstar", bench.shift(lows_to_highs(lows, bench.end), LAG))
+    result = figures(bench)
+    assert result["window_violations"] == 1
+    assert result["pulse_errors"] == 2
+
+
+def test_sstar_following_phi2_without_a_flip_is_caught():
+    bench = Bench()
+    lows = [((bench.phi2_fall if k in (6, 19) else bench.ck_fall)[k], bench.phi2_rise[k]) for k in bench.running]
+    bench.set_drive("d2_sstar", bench.shift(lows_to_highs(lows, bench.end), LAG))
+    result = figures(bench)
+    assert result["pulse_errors"] == 2
+    assert result["window_violations"] == 0
+
+
+def test_sample_line_falling_with_phi1_is_caught():
+    bench = Bench()
+    lows = [(bench.phi1[k][1], bench.phi2_rise[k]) for k in bench.running]
+    bench.set("sample", lows_to_highs(lows, bench.end), VDDA)
+    assert figures(bench)["window_violations"] == len(RUNNING)
+
+
+def test_phases_running_in_a_resting_cycle_are_caught():
+    # one high-half sample sees phi1 and phi1e high and phi2 and phi2e low
+    bench = Bench(running=[3] + list(RUNNING))
+    result = figures(bench)
+    assert result["pulse_errors"] == 4
+    assert result["window_violations"] == 0
+
+
+def test_phases_resting_in_a_running_cycle_are_caught():
+    bench = Bench(running=[k for k in RUNNING if k != 12])
+    assert figures(bench)["pulse_errors"] == 4
+
+
+def test_resting_without_the_frame_end_is_caught():
+    # cycle 0 of the next frame must end h4 with one more phi1
+    bench = Bench(running=range(5, 20))
+    assert figures(bench)["pulse_errors"] == 4
 
 
 @pytest.mark.parametrize("order", [(12.0, 20.0), (20.0, 12.0)])
@@ -255,31 +363,63 @@ def test_slowest_shifter_in_both_orders(order):
     assert result["ls_delay_max_ns"] == pytest.approx(7.0, abs=0.2)
 
 
+@pytest.mark.parametrize("bit", [1, 11])
+def test_shifter_delay_counts_from_the_latch_opening(bit):
+    # d1_c1gnd is launched in the rest with its latch open, s1 before phi1 opens its latch
+    result = figures(Bench(shifter_delays={bit: 11.0}))
+    assert result["ls_delay_max_ns"] == pytest.approx(11.0, abs=0.2)
+
+
+def test_phase_clock_shifter_is_measured_plainly():
+    result = figures(Bench(shifter_delays={"clk": 9.0}))
+    assert result["ls_delay_max_ns"] == pytest.approx(9.0, abs=0.2)
+
+
+def test_input_glitch_that_the_latch_swallows_is_not_a_delay():
+    bench = Bench()
+    a, _ = bench.phi1[10]
+    bench.set("ctl_low4", sorted(bench.high["ctl_low4"] + [(a + 20.0, a + 40.0)]), -VDDD)
+    assert figures(bench)["ls_delay_max_ns"] == pytest.approx(4.0, abs=0.2)
+
+
+def test_shifter_inputs_of_the_wrong_polarity_fail():
+    bench = Bench()
+    for name in ["clk_low"] + [f"ctl_low{i}" for i in range(len(gates_check.ENABLES))]:
+        bench.levels[name] = VDDD
+    assert figures(bench)["ls_delay_max_ns"] == gates_check.DELAY_LIMIT_NS
+
+
+def test_shifter_passing_a_shut_latch_is_caught():
+    # e4 (d1_flip) follows its input at once, before phi2 opens its latch
+    bench = Bench()
+    bench.set("e4", bench.shift(bench.high["ctl_low4"], 4.0), VDDA)
+    assert figures(bench)["ls_delay_max_ns"] == gates_check.DELAY_LIMIT_NS
+
+
 def test_current_is_the_mean_of_the_last_frame():
     bench = Bench()
-    bench.current = [(0.0, 50e-6), (bench.rise[-21], 20e-6)]
+    bench.current = [(0.0, 50e-6), (bench.rise[-21] - CLOCK_LEAD, 20e-6)]
     assert figures(bench)["driver_ua"] == pytest.approx(20.0, rel=1e-3)
 
 
 def test_skewed_complement_is_measured():
     bench = Bench()
-    intervals = bench.shift([bench.phases["phi1"][3]], LAG)
+    intervals = bench.shift([bench.phi1[6]], LAG)
     bench.set_drive("d1_c1ref", intervals, complement=bench.shift(intervals, 4.0))
     assert figures(bench)["skew_max_ns"] == pytest.approx(4.0, abs=0.1)
 
 
 def test_dead_controller_fails():
     bench = Bench()
-    for i in range(16):
+    for i in range(len(gates_check.ENABLES)):
         bench.set(f"e{i}", [], VDDA)
-        bench.set(f"ctl_low{i}", [], VDDD)
+        bench.set(f"ctl_low{i}", [], -VDDD)
     for name in gates_check.DRIVES:
         bench.set_drive(name, [])
-    bench.set_drive("cf_in", [(0.0, 1e9)])
-    bench.set_drive("cf_out", [(0.0, 1e9)])
+    bench.set_drive("cf_in", [(0.0, bench.end)])
+    bench.set_drive("cf_out", [(0.0, bench.end)])
     for dac in ("d1", "d2"):
-        sstar = gates_check.merge(bench.phases["phi2"] + bench.phases["phi1e"])
-        bench.set_drive(f"{dac}_sstar", bench.shift(sstar, LAG))
+        bench.set_drive(f"{dac}_sstar", bench.shift(bench.phases["sample"], LAG))
     assert figures(bench)["pulse_errors"] > 10
 
 
@@ -287,8 +427,10 @@ def test_model_frame_table_is_used():
     words = gates_check.frame_table(2048)
     assert len(words) == gates_check.FRAME_CYCLES
     clear = sum(1 << i for i in (1, 3, 6, 8))
-    assert words[5] & 0x3FFF == clear
-    assert words[18] & (1 << 4) and words[19] & (1 << 9)
+    assert words[5] & 0x7FF == clear
+    assert words[18] & 0x7FF == 1 << 4 | 1 << 10
+    assert words[19] & 0x7FF == 1 << 9 | 1 << 10
+    assert words[18] >> 11 == words[19] >> 11 == 0b10
 
 
 def test_file_round_trip(tmp_path, capsys):
@@ -330,6 +472,14 @@ def test_garbled_file_fails(tmp_path, capsys):
 def test_missing_vector_fails(tmp_path):
     columns = Bench().table()
     del columns["d2_sstar"]
+    with pytest.raises(gates_check.WaveformError):
+        gates_check.analyze(columns, FRAMES, schedule)
+
+
+@pytest.mark.parametrize("name", ["sample", "clk", "clk_high", "e12", "ctl_low12"])
+def test_missing_clock_or_shifter_vector_fails(name):
+    columns = Bench().table()
+    del columns[name]
     with pytest.raises(gates_check.WaveformError):
         gates_check.analyze(columns, FRAMES, schedule)
 

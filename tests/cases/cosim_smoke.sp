@@ -32,7 +32,7 @@ ry9 0 y9 50
 ry10 0 y10 50
 ry11 0 y11 50
 
-* each enable drives a kit buffer at transistor level and a 20 fF line
+* each enable and the phase clock drive a kit buffer at transistor level and a 20 fF line
 xb0 e0 ctl0 vddd 0 sg13g2_buf_1
 xb1 e1 ctl1 vddd 0 sg13g2_buf_1
 xb2 e2 ctl2 vddd 0 sg13g2_buf_1
@@ -46,9 +46,7 @@ xb9 e9 ctl9 vddd 0 sg13g2_buf_1
 xb10 e10 ctl10 vddd 0 sg13g2_buf_1
 xb11 e11 ctl11 vddd 0 sg13g2_buf_1
 xb12 e12 ctl12 vddd 0 sg13g2_buf_1
-xb13 e13 ctl13 vddd 0 sg13g2_buf_1
-xb14 e14 ctl14 vddd 0 sg13g2_buf_1
-xb15 e15 ctl15 vddd 0 sg13g2_buf_1
+xb13 e13 pclk vddd 0 sg13g2_buf_1
 ce0 e0 0 20f
 ce1 e1 0 20f
 ce2 e2 0 20f
@@ -63,18 +61,16 @@ ce10 e10 0 20f
 ce11 e11 0 20f
 ce12 e12 0 20f
 ce13 e13 0 20f
-ce14 e14 0 20f
-ce15 e15 0 20f
 
 .control
 set num_threads=1
 pre_osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi
 pre_osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103_nqs.osdi
-save e0 e1 e2 e3 e4 e5 e6 e7 e8 e9 e10 e11 e12 e13 e14 e15
+save e0 e1 e2 e3 e4 e5 e6 e7 e8 e9 e10 e11 e12 e13
 tran 1n 12.7u
-echo "first rise of each enable, in cycles from the strobe edge (phi1 class launch half a cycle early)"
+echo "first rise of each enable (13 is the phase clock), in cycles from the strobe edge (phi1 class launch half a cycle early)"
 let k = 0
-while k < 16
+while k < 14
   let rise_time = -1
   meas tran rise_time when v(e$&k)=0.6 rise=1
   let cycle_from_strobe = (rise_time - 2.75e-6) / 500e-9

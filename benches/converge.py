@@ -1,0 +1,94 @@
+"""A whole-circuit bench run twice, as signed off and with tighter numerics, and how far each figure moves."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = "signoff/athel.toml"
+LIMIT_LSB = 0.05
+
+# figures in LSB that each bench must print
+FIGURES = {
+    "fivecode": ["error_0_lsb", "error_4095_lsb", "error_1365_lsb", "error_2048_lsb", "error_2047_lsb",
+                 "max_error_lsb"],
+    "flip": ["flip_h1_lsb", "flip_h3_lsb", "flip_error_lsb"],
+}
+
+
+def figures(text, bench, corner):
+    """name=value pairs of the line that signoff sim prints for one bench at one corner."""
+    found = [line for line in text.splitlines() if line.startswith(f"{bench} {corner}: ")]
+    if len(found) != 1:
+        raise ValueError(f"expected one line of figures for {bench} at {corner}, found {len(found)}")
+    values = {}
+    for pair in found[0].split(": ", 1)[1].split(", "):
+        match = re.fullmatch(r"(\w+)=(\S+)", pair.strip())
+        if not match:
+            raise ValueError(f"cannot read {pair!r}")
+        try:
+            values[match.group(1)] = float(match.group(2))
+        except ValueError:
+            raise ValueError(f"{match.group(1)} is not a number: {match.group(2)!r}") from None
+    return values
+
+
+def moves(signed, tight, names):
+    """Each named figure of the tight run less that of the signed-off run, and the largest move."""
+    missing = [name for name in names if name not in signed or name not in tight]
+    if missing:
+        raise ValueError(f"figures missing: {', '.join(missing)}")
+    rows = [(name, signed[name], tight[name], tight[name] - signed[name]) for name in names]
+    return rows, max(abs(row[3]) for row in rows)
+
+
+def simulate(bench, corner, tight):
+    environment = dict(os.environ, ATHEL_TIGHT="1" if tight else "0")
+    result = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner], cwd=ROOT, env=environment,
+                            capture_output=True, text=True)
+    if result.returncode != 0:
+        raise RuntimeError(f"signoff sim {bench} at {corner} failed:\n{result.stdout}{result.stderr}")
+    return result.stdout
+
+
+def commit():
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                           capture_output=True, text=True)
+    if head.returncode != 0:
+        return "an unknown commit"
+    return f"commit {head.stdout.strip()}" + (" with uncommitted changes" if dirty.stdout.strip() else "")
+
+
+def report(bench, corner, rows, largest):
+    lines = [f"# {bench} at {corner}: signed-off numerics against tighter ones", "",
+             f"Made by make converge on {commit()}. Schematic, controller co-simulated in Icarus. "
+             "The tight run halves the step cap and divides reltol by 3.", "",
+             "| figure | signed off | tight | move |", "|---|---|---|---|"]
+    lines += [f"| {name} | {first:.4f} | {second:.4f} | {move:+.4f} |" for name, first, second, move in rows]
+    verdict = "within" if largest < LIMIT_LSB else "NOT within"
+    lines += ["", f"Largest move {largest:.4f} LSB, {verdict} {LIMIT_LSB} LSB."]
+    return "\n".join(lines) + "\n"
+
+
+def main(argv):
+    if len(argv) != 3 or argv[1] not in FIGURES:
+        print(f"usage: converge.py {{{','.join(FIGURES)}}} CORNER", file=sys.stderr)
+        return 2
+    bench, corner = argv[1], argv[2]
+    # one after the other, because signoff sim empties the bench's run folder at each start
+    signed = simulate(bench, corner, False)
+    tight = simulate(bench, corner, True)
+    rows, largest = moves(figures(signed, bench, corner), figures(tight, bench, corner), FIGURES[bench])
+    text = report(bench, corner, rows, largest)
+    runs = ROOT / "runs"
+    runs.mkdir(exist_ok=True)
+    (runs / f"converge_{bench}_{corner}.md").write_text(text)
+    print(text, end="")
+    return 0 if largest < LIMIT_LSB else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
