@@ -2,8 +2,11 @@
 
 import os
 import re
+import shutil
 import subprocess
 import sys
+import tempfile
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -44,9 +47,9 @@ def moves(signed, tight, names):
     return rows, max(abs(row[3]) for row in rows)
 
 
-def simulate(bench, corner, tight):
+def simulate(bench, corner, tight, root=ROOT):
     environment = dict(os.environ, ATHEL_TIGHT="1" if tight else "0")
-    result = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner], cwd=ROOT, env=environment,
+    result = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner], cwd=root, env=environment,
                             capture_output=True, text=True)
     if result.returncode != 0:
         raise RuntimeError(f"signoff sim {bench} at {corner} failed:\n{result.stdout}{result.stderr}")
@@ -78,9 +81,16 @@ def main(argv):
         print(f"usage: converge.py {{{','.join(FIGURES)}}} CORNER", file=sys.stderr)
         return 2
     bench, corner = argv[1], argv[2]
-    # one after the other, because signoff sim empties the bench's run folder at each start
-    signed = simulate(bench, corner, False)
-    tight = simulate(bench, corner, True)
+    # the tight run works in a copy of the project, because signoff sim empties the bench's run
+    # folder at each start, so both runs can go at once
+    with tempfile.TemporaryDirectory(prefix="athel-converge-") as scratch:
+        copy = Path(scratch) / "athel"
+        shutil.copytree(ROOT, copy, ignore=shutil.ignore_patterns(".git", "signoff-runs", "runs"),
+                        ignore_dangling_symlinks=True)
+        shutil.rmtree(copy / "build" / "signoff", ignore_errors=True)
+        with ThreadPoolExecutor(2) as pool:
+            signed, tight = pool.map(lambda job: simulate(bench, corner, job[0], job[1]),
+                                     ((False, ROOT), (True, copy)))
     rows, largest = moves(figures(signed, bench, corner), figures(tight, bench, corner), FIGURES[bench])
     text = report(bench, corner, rows, largest)
     runs = ROOT / "runs"
