@@ -1,8 +1,10 @@
 .subckt clkgen clk clkb phi1 phi1b phi1e phi2 phi2b phi2e pre preb sample vdda vss
 
 * clock from the shifter's latch pair
-* each side of the pair falls fast and rises slowly, so every early edge and every delay starts
-* from a falling side: clk falls at the falling edge, clkb at the rising edge
+* each side of the pair falls fast and rises slowly, so the delays and phi2e start from a falling
+* side (clk falls at the falling edge, clkb at the rising edge). phi1e ends on ck, the slow side,
+* because the h1 and h3 flips settle until it falls; its lead over phi1 is still 5.4 ns at
+* ff_cold
 Xck ck clkb vdda vss clkgen_inv_line
 Xckb ckb clk vdda vss clkgen_inv_line
 
@@ -15,7 +17,7 @@ Xready1 phi2 ready1 vdda vss clkgen_delay_gap
 Xready2 phi1 ready2 vdda vss clkgen_delay_gap
 
 * phase gates
-Xgate1e gate1e clk ready1 vdda vss clkgen_nand2
+Xgate1e gate1e ck ready1 vdda vss clkgen_nand2
 Xgate1 gate1 ckdelay ready1 vdda vss clkgen_nand2
 Xgate2e gate2e clkb ready2 vdda vss clkgen_nand2
 Xgate2 gate2 ckbdelay ready2 vdda vss clkgen_nand2

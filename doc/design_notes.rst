@@ -135,7 +135,7 @@ followed, one 1.8 ns step took the early delay's output from 0 V to 3.5 V, and a
 inside the clock generator went from -0.17 V to 2.6 V; the Newton iteration from there did not
 converge. Cutting parts of the circuit away moved the stop but did not remove it, as long as the
 clock generator's delays and some logic switching on its phases were left in. The step control
-therefore stays at ngspice's own. Without the co-simulated controller ngspice's own trtol is 7,
+therefore stayed at ngspice's own (see the rebuilt logic below for a later look). Without the co-simulated controller ngspice's own trtol is 7,
 which may be why the early decks with source-driven controller outputs stopped at the same kind
 of edge; that was not checked.
 
@@ -171,3 +171,115 @@ The cap also moved the flip error at ss_cold. Without it the flip bench gave 0.0
 accurate one, so figures of whole-circuit runs without the cap can be off by about 0.15 LSB. A
 run with a 1 ns cap, which would show whether the flip error has settled, was not made. The flip
 row still holds, with little margin.
+
+Run time with the rebuilt logic
+-------------------------------
+
+The five-code run at commit efac1f3 took 6,255 CPU s at tt, far above the 20 CPU minutes of the
+plan. It had 667 MOSFETs, 600 of them digital glue, and every cycle cost about 1,240 timepoints,
+including the 40 cycles of the run that switch nothing. The logic was rebuilt in three ways. The
+controller merges the enables that are equal in every cycle (samp, pre and cut; cfrst and
+d1_flip), so 13 enables remain. Each enable latch sits inside its level shifter, whose write path
+is opened by the opposite phase, and each gate line follows its phase line through a pass gate
+instead of a nand and a line driver. The controller gates the clock of the clock generator, so the
+phases rest in phi2 in cycles 1 to 4 of every frame, in reset and before the first strobe. The
+whole circuit now has 423 MOSFETs (28 in the output cells, 182 in the shifters, 52 in the clock
+generator, 95 in the drivers and 66 in the analog blocks).
+
+Each lever was measured on the same stretch of the five-code deck at tt: reset, the idle cycles
+of the frame of 2047, its clear and its first four bits (14 cycles, scratch decks, one thread,
+other runs sharing the machine).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Circuit and solver settings
+     - CPU s
+     - Accepted timepoints
+     - Newton iterations
+   * - As at efac1f3
+     - 619
+     -
+     -
+   * - Merged enables, latch in the shifter, pass-gate drivers, gated phase clock
+     - 205
+     - 11,240
+     - 42,409
+   * - The same, clock generator with one stage fewer per transition, kit inverters as output cells
+     - 210
+     - 10,863
+     - 39,737
+   * - The same without the analog blocks
+     - 168
+     - 10,695
+     - 38,070
+   * - KLU in place of the default solver (second row)
+     - 256
+     - 11,235
+     - 42,321
+   * - Charge floor (chgtol) of 1e-12 C, 10 fF on each controller output net
+     - 106
+     - 5,993
+     - 20,087
+   * - xtrtol 7, same nets
+     - 148
+     - 7,766
+     - 27,464
+
+A cycle whose phases rest now costs about 300 timepoints, set by the 2 ns step cap, and a cycle
+that switches costs about 1,300. The rebuilt logic cut the cost of a Newton iteration by about a
+third, to 4.8 ms. Fewer stages per transition changed nothing, and the same stretch without the
+analog blocks took the same number of timepoints, so the steps are set by the edges of the logic
+alone. At ngspice's own charge floor of 1e-14 C every edge of a phase line takes about 100 steps
+of 5 to 20 ps. KLU was slower in the one comparison made, with the machine shared, and was not
+taken.
+
+The charge floor and xtrtol roughly halve the run, but they do not hold over full runs. With the
+first rebuilt form (10 fF on the output nets) and a floor of 1e-12 C, full five-code runs ended at
+ss_hot and ss_cold (1,006 and 1,069 CPU s) but stopped with "timestep too small" at 23.5 us (tt)
+and 35.8 us (ff_cold). With the circuit as it is now (30 fF), the five-code runs stopped at
+25.0 us (tt), 13.8 us (ss_cold) and 12.0 us (ff_cold) with a floor of 1e-12 C, at 10.5 us and
+6.8 us (ss_cold, ff_cold) with 1e-13 C, at 8.5 us and 13.5 us with xtrtol 7 and 1e-13 C, and at
+19.5 us and 20.8 us with xtrtol 7 alone. The gate run at ff_cold stopped at 13.0 us with 1e-12 C.
+ngspice names the first node of the netlist at such a stop, so the named node says nothing about
+the cause. With the kit buffers as output cells, the floor of 1e-12 C stopped the stretch itself
+at the buffers' internal node, which has no capacitance in the kit netlist, so the output cells
+are kit inverters. The whole-circuit decks keep ngspice's own step control.
+
+With it, full five-code runs of the circuit of commit f7e7c59 (scratch decks, one thread each,
+about ten runs sharing the eight cores) ran to their end at tt, ss_cold and ff_cold in 2,755,
+2,844 and 2,833 CPU s, against 6,255 s before at tt. The plan's 20 CPU minutes are not met. The
+rest would have to come from the solver: ngspice restarting a failed step from its last accepted
+solution, or a device model with voltage limiting.
+
+Held output moved by the next frame's clear
+-------------------------------------------
+
+After 4095 (0 + 4095) DAC2's top plates hold 1.82 V. The clear of the next frame grounded them
+while S* was open, so the bottom plate fell to -0.67 V, the flip nmos on it conducted, and the held
+vout moved by 15.8 LSB. S* now closes at the rising clk edge in every cycle without a flip, and the
+phases rest in phi2 between frames, so S* is closed at the clear. A review of that change showed
+that this alone was not enough: both ground gates discharge 1.82 V through the one S*, which had
+about half their resistance, and the bottom plate still reached -0.66 V. The ground gates are now
+0.5 um wide (about 2.3 kohm), and the bottom plate stays above -0.18 V.
+
+Complement lines ahead of their phases
+--------------------------------------
+
+A first form of the rebuilt clock generator drove each complement phase line (phi1b, phi2b)
+straight from its nand and the phase from the complement, so a transmission gate's pmos turned off
+about 0.3 ns before its nmos. Full runs of that form at tt, with xtrtol 7 or a raised charge floor,
+put 1365, 2048 and 2047 1.0 to 1.3 LSB above the end-point line (0.3 to 0.4 LSB in the first
+circuit). The complements are now driven from their phases, so the pmos turns off after the nmos
+as in the first circuit, and the run at tt with ngspice's own step control gives 0.57, 0.07 and
+0.12 LSB. Which share of the difference came from the order of the edges and which from the step
+control was not measured.
+
+Flip settling with the rebuilt clock generator
+----------------------------------------------
+
+The rebuilt clock generator first ended phi1e on the fast side of the phase-clock shifter's latch
+pair, a few ns earlier than before. The h1 and h3 flips settle until phi1e falls, so the flip error
+at ss_cold grew from 0.182 to 0.228 LSB against its 0.2 LSB row. phi1e now ends on the slow side,
+as in the first circuit, and the flip error is 0.182 LSB again. Its lead over phi1 at ff_cold is
+5.4 ns against the 5 ns row, so little margin is left there.

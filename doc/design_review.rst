@@ -40,8 +40,8 @@ finding whose run is not built yet says so and stands in ``signoff/pending``.
      - Cf has a gate on each plate. It is cut off from the summing node and vout in h1 and h3, reset
        with both plates at vcm in h1, and floats in h3.
      - ``make memory`` (0, 4095, 4095, 0, 0 and 2048, 4095 without reset, each first frame
-       against the next refresh frame within 0.1 LSB). The target is built but no run of it has
-       been recorded yet.
+       against the next refresh frame within 0.1 LSB). Recorded at tt on commit f7e7c59: up to
+       0.38 LSB after a full-scale change, a miss that stands in ``signoff/pending``.
    * - R4
      - The tail current that a beta multiplier gives at ss_cold slews too slowly for the 1.74 V h1
        step before the preset, leaving 77 LSB.
@@ -91,7 +91,7 @@ finding whose run is not built yet says so and stands in ``signoff/pending``.
      - serious
      - Cf's input plate and Cs's right plate leave the summing node on phi2e, before the preset
        window opens after phi2 falls.
-     - ``make memory``, words converted back to back without reset. Not recorded yet, as for R3.
+     - ``make memory``, words converted back to back without reset, as for R3.
    * - R11
      - Codes 2730 and 2731 split as 1365 + 1365 and 0 + 2731, so the h1 step grows from 0.6 V to
        1.2 V and nearly all of the settling allocation appears as DNL. The model leaves settling
@@ -100,3 +100,92 @@ finding whose run is not built yet says so and stands in ``signoff/pending``.
      - The error budget has a DNL line for this step. The model is to take the settling error of
        h1 to h3 against V1 and V2 from block runs at each corner.
      - ``make budget`` prints the DNL of this step at tt and ss_cold. The model is not built yet.
+   * - R12
+     - After 4095 (0 + 4095) the clear of the next frame grounds DAC2's top plates, which hold
+       1.82 V, while S* is open. The bottom plate falls to -0.67 V, its flip nmos conducts, and the
+       held vout moves by 15.8 LSB for the rest of its hold (read from the waveforms of the first
+       whole-circuit run at tt).
+     - serious
+     - The phases rest in phi2 between frames, S* is closed from the rising clk edge in every
+       cycle without a flip, and the ground gates are 0.5 um wide, so S* holds the bottom plate
+       at the clear (finding G1 below).
+     - ``make memory``, where each first-frame window spans the next frame's clear. The move of
+       each held vout is not yet printed by ``fivecode``.
+   * - R13
+     - 2730 (1365 + 1365) and 2731 (0 + 2731) converted by the whole circuit at tt sit at -0.61
+       and +0.28 LSB on the end-point line, so the step between them is 1.89 LSB (DNL 0.89). The
+       error follows V1 at about -1.4 LSB per volt, the finite-gain loss of the h2 transfer that
+       falls on V1 alone.
+     - serious
+     - None built yet. The gain of the OTA (R5) or a transfer that gives V1 and V2 the same
+       losses are the candidates.
+     - Not built yet (``split_jump_runs`` in ``signoff/pending``).
+
+Review of the rebuilt logic and drivers
+---------------------------------------
+
+The controller outputs, level shifters, enable latches, drivers and clock generator were rebuilt to
+cut the run time of the whole-circuit transient (see the design notes). Two reviewers who had no
+part in the change read it before it was built, each against R2, R8, R9 and R10, the clock gating,
+the pass-gate drivers and the new S* drive. They worked cases by reading and with small decks of
+their own. The first read the first form of the change, the second the clock generator with fewer
+stages, the inverting output cells and the narrower ground gates.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - With S* closed at the clear, both ground gates (2 um) of DAC2 discharge 1.82 V through the
+       one S* (4 um), which has about half their resistance. The bottom plate still reaches -0.66 V
+       at tt (-0.69 V at ff_cold) and the held vout moves by 14.7 LSB (24.1 LSB at ff_cold).
+     - serious
+     - Ground gates narrowed to 0.5 um, about 2.3 kohm. The bottom plate then stays above -0.18 V
+       at every corner.
+     - ``make memory`` and the plate extremes of ``fivecode``.
+   * - G2
+     - In bit 10 of 2047 (1023 + 1024) DAC1 grounds a capacitor that holds 1.798 V, with S*
+       closed. The bottom plate reaches -0.34 V at tt, past the -0.3 V limit of the plates.
+     - minor
+     - Covered by the fix of G1.
+     - ``plate_min_v`` of ``fivecode``.
+   * - H1
+     - The shifter's latch pair falls fast and rises slowly, and the early edges were taken from
+       the slow side. At ff, 85 C and 3.0 V phi2e led phi2 by 4.69 ns against the 5 ns row (5.57 ns
+       at ff_cold).
+     - minor
+     - phi2e is gated by the side of the pair that falls at the rising clk edge, and both rc
+       delays start from a falling side. phi1e keeps the slow side (5.4 ns lead at ff_cold in
+       the gates run), because the h1 and h3 flips settle until it falls: with phi1e on the fast side
+       the flip error at ss_cold grew from 0.18 to 0.23 LSB.
+     - ``gates`` at ff_cold (``early_min_ns``). The ff, 85 C, 3.0 V case is one of the crossings,
+       not run yet.
+   * - H2
+     - With the line nand driving phi1b directly, phi1 rose 0.3 to 1.0 ns after ready1, while pre
+       fell through a 0.6 um nmos, so the preset overlapped phi1 by 0.66 to 0.76 ns and vout was
+       still on vref when the flip pmos closed.
+     - minor
+     - The phase drivers are back to one nand and a driver, the complement is driven from its
+       phase, and the nor3's ready1 nmos is 4 um wide.
+     - Not covered: ``gates`` judges pre_out against pre, not against phi1.
+   * - H3
+     - The charge floor of 1e-12 C was argued to leave the capacitors untouched. A 0.75 pF unit
+       holds less than 1 pC below 1.33 V, so the floor loosens their tolerance too.
+     - minor
+     - The raised floor was dropped, because full runs with it stopped with "timestep too small"
+       (see the design notes). ``make converge`` reruns the five codes with half the step cap and
+       a third of reltol, and requires every error to agree within 0.05 LSB.
+     - ``make converge``.
+
+Checked and found sound by the two reviews: the merged enables (samp, pre and cut, and cfrst with
+d1_flip, are equal in every cycle of the frame); the phase clock's cycles, its glitch-free gating
+and the end of h4 at cycle 0; a reset in the high or low half of cycles 4, 10, 18 and 19; R9, with
+the phi1-class latches shut until phi2 rises 17 to 26 ns after the launch; R2 for the latches and
+the charging, flip and Cs gates; R8 with vddd absent and with vdda absent; R10, with cf_in falling
+5.0 to 8.6 ns before pre rises; the S* order in bit and flip cycles; the phase gaps (17 to 26 ns);
+a stopped and restarted phase clock; the ground gates' settling at ss_cold.

@@ -13,20 +13,20 @@ ratio. The output is 0.6 V + y × 1.8 V / 4096, held on a 5 pF load, at 100 kS/s
 ```
             clk rst_n strobe y[11:0]                      vref (1.8 V)     vcm (0.6 V)
                      |                                       |                |
-             +-------v--------+   ctl[15:0]   +----------+   |   +--------+   |
-  vddd 1.2 V |  athel_ctrl    |--kit buffers->|level_    |   +-->| dac_core| x1 (DAC1)
-             |  split, t1, t2 |               |shift x17 |   |   +--------+---+
-             |  20-cycle frame|               +----+-----+   +-->| dac_core| x2 (DAC2)
-             +----------------+                    |             +--------+---+ sum, vout
-                                         +---------v--------+        |
-                                 clk --->| clkgen (phi1,    |   +----v---------------+
-                                         | phi1e, phi2,     |-->| summer: Cs, Cf,    |
-                                         | phi2e, pre)      |   | gates, vout preset |
-                                         +---------+--------+   +----+---------------+
-                                                   |                 |
-                                         +---------v--------+   +----v----+    vout
-                                         | drivers: latches |   |   ota   |--------> 5 pF
-                                         | and gate drives  |   +----^----+
+             +-------v--------+ ctl[12:0],    +----------+   |   +--------+   |
+  vddd 1.2 V |  athel_ctrl    | phase_clk     |level_    |   +-->| dac_core| x1 (DAC1)
+             |  split, t1, t2 |-kit inverters>|shift x14,|   |   +--------+---+
+             |  20-cycle frame|               |latching  |   +-->| dac_core| x2 (DAC2)
+             +----------------+               +--+----+--+       +--------+---+ sum, vout
+                                     phase clock |    | enables        |
+                                         +-------v----+-----+   +----v---------------+
+                                         | clkgen (phi1,    |   | summer: Cs, Cf,    |
+                                         | phi1e, phi2,     |-->| gates, vout preset |
+                                         | phi2e, pre,      |   +----+---------------+
+                                         | sample)          |        |
+                                         +---------+--------+   +----v----+    vout
+                                         | drivers: pass    |   |   ota   |--------> 5 pF
+                                         | gates per switch |   +----^----+
                                          +------------------+        | bias
                                                                 +----+----+
                                                                 |  bias   |
@@ -57,64 +57,69 @@ phi2 while clk is low.
 |---|---|---|
 | 0 to 4 | y is latched, split into x1 (the smaller member) and x2, and both switching vectors are computed | previous output held |
 | 5 | C1 and C2 of both DACs cleared to vss | S1 closed |
-| 6 to 17 | bit i = cycle - 6, LSB first: C1 (t = +1) or C2 (t = -1) charged to vref or vss, S* opened early on phi1e | S1 shares the charge |
+| 6 to 17 | bit i = cycle - 6, LSB first: C1 (t = +1) or C2 (t = -1) charged to vref or vss, S* opened at the falling clk edge, ahead of phi1 | S1 shares the charge |
 | 18 | h1: vout and Cs preset to vref in the gap before phi1, DAC1 flipped around the OTA, Cs samples vout, Cf reset | h2: Cs transferred onto Cf |
 | 19 | h3: preset, DAC2 flipped, Cs samples | h4: Cs added onto Cf, vout = vcm + (Cs/Cf)(V1 + V2) |
 
 Without a new strobe, a refresh frame starts 20 cycles after the last one and converts the held
 word again. A strobe inside a frame latches y for the next frame.
 
-The controller (rtl/athel_ctrl.sv) drives 16 switch enables. Each passes a kit buffer, a level
-shifter and a latch that is transparent only in the opposite phase. The phi1 enables are launched by
-falling-edge registers in the middle of the previous cycle, and the phi2 enables at the rising edge
-of their own cycle, so no enable changes near the edge that closes its latch.
+The controller (rtl/athel_ctrl.sv) drives 13 switch enables and the phase clock. Each enable passes
+a kit inverter and a level shifter whose latch is transparent only in the opposite phase, and each
+switch gate follows its phase line through a pass gate while its enable is high. The phi1 enables
+are launched by falling-edge registers in the middle of the previous cycle, and the phi2 enables at
+the rising edge of their own cycle, so no enable changes near the edge that closes its latch. The
+phase clock is clk gated by a latch in the controller: it runs in cycles 5 to 19 of every frame and
+in cycle 0 of the next, where h4 ends, and the four phases rest in phi2 (S* closed, Cf across the
+OTA) in cycles 1 to 4, in reset and before the first strobe.
+
+| Enable | Class | Switches |
+|---|---|---|
+| d1_c1ref, d1_c1gnd, d1_c2ref, d1_c2gnd | phi1 | DAC1 charging gates |
+| d1_flip | phi1 | DAC1 flip (h1) and the Cf reset |
+| d2_c1ref, d2_c1gnd, d2_c2ref, d2_c2gnd | phi1 | DAC2 charging gates |
+| d2_flip | phi1 | DAC2 flip (h3) |
+| samp | phi1 | Cs sampling, output preset, Cf cut off (h1 and h3) |
+| s1 | phi2 | S1 charge sharing (cycles 5 to 17) |
+| xfer | phi2 | Cs transfer (h2 and h4) |
+
+S* is closed in phi2 and from the rising clk edge of every cycle without a flip, and opens at the
+falling clk edge, ahead of phi1. In a flip cycle it follows phi2 alone.
 
 ## Results
 
 Every figure below is from the schematic (transistors with estimated wire loads and junction
-areas) unless it says model. The figures of the table were printed by the full `signoff run
-signoff/athel.toml` in CI at commit 72313ac, before the 2 ns step cap of the whole-circuit decks
-(see the design notes, run time), except the rows marked with the step cap. The flip error was
-printed by `signoff sim` at ss_cold, and the gate figures come from a copy of the sign-off deck of
-the gate bench at ff_cold with the cap, read by the bench's own checker. Nothing is extracted from a layout yet.
+areas) unless it says model. Nothing is extracted from a layout yet. The whole-circuit figures
+come from full runs of the circuit of commit f7e7c59 made outside the sign-off run, with scratch
+corner headers equal to those of `signoff`, one thread each, on a shared machine (`fivecode` at
+tt, ss_cold and ff_cold, `gates` at ff_cold). The block figures are those of the sign-off run in CI
+at commit 72313ac, whose blocks are unchanged except the ground gates of dac_core.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit | Source |
 |---|---|---|---|---|---|---|
-| five-code error (LSB) | time limit | time limit | solver stop | solver stop | 1 | schematic, `fivecode` |
-| supply current, vdda + vddd (mA) | time limit | | | | 0.45 | schematic, `fivecode` |
+| five-code error, end-point line (LSB) | 0.57 | not run | 1.04 | 0.67 | 1 | schematic, `fivecode` |
+| errors of 1365, 2048, 2047 (LSB) | 0.57, 0.07, 0.12 | | 1.04, 0.83, 0.88 | 0.67, 0.06, 0.17 | | schematic, `fivecode` |
+| offset at code 0 (LSB), gain error (%) | 22.6, 0.05 | | 19.6, -0.01 | 25.4, 0.06 | | schematic, `fivecode` |
+| supply current, vdda + vddd (mA) | 0.384 | | 0.297 | 0.406 | 0.45 at tt | schematic, `fivecode` |
+| summing node, lowest and highest (V) | -0.20, 1.49 | | -0.24, 1.49 | -0.24, 1.50 | -0.3, vdda + 0.3 | schematic, `fivecode` |
+| capacitor plates, lowest and highest (V) | -0.20, 2.54 | | -0.24, 2.53 | -0.24, 2.56 | -0.3, vdda + 0.3 | schematic, `fivecode` |
+| five-code run, CPU s with one thread | 2,755 | | 2,844 | 2,833 | 1,200 in the plan | schematic, `fivecode` |
+| gate drives outside their window, overlaps, order, pulse errors | | | | 0, 0, 0, 0 | 0 | schematic, `gates` |
+| shortest phase gap, shortest early edge (ns) | | | | 16.1, 6.7 | 10, 5 | schematic, `gates` |
+| slowest level shifter (ns) | | | | 3.0 | 20 | schematic, `gates` |
 | OTA phase margin, lowest configuration (deg) | 65.5 | 64.3 | 65.8 | 65.5 | 55 | schematic, `loop` |
 | OTA open-loop gain, lowest over 0.6 to 2.4 V (dB) | 70.0 | 63.8 | 73.1 | 71.4 | 85 in the budget | schematic, `loop` |
 | bias start-up after vdda at 90% (us) | 0 | 0 | 0 | 0 | 10 | schematic, `startup` |
 | output noise at 85 C (uV rms) | 123.7 | 124.4 | 124.4 | 124.3 | 120 | estimate from .noise, `noise` |
 | controller mismatches, all 4096 codes | 0 | | | | 0 | Icarus, `ctrl` |
 | controller outputs unknown after reset | 0 | | | | 0 | Icarus, `ctrl` |
-| vref current with one supply absent (uA) | 0.000 | | | | 1 | schematic, `powerup` |
-| gate drives outside their window, pulse errors | | | | 3, 3 | 0, 0 | schematic, `gates`, with the step cap |
-| shortest phase gap, shortest early edge (ns) | | | | 16.0, 8.3 | 10, 5 | schematic, `gates`, with the step cap |
-| h1/h3 settling error at the phi1e edge (LSB) | | | 0.182 | | 0.2 | schematic, `flip`, with the step cap |
 | residual epsilon squared at epsilon 0.0025, 4096 codes (LSB) | 0.023 | | | | | model, `make budget` |
 
-The five-code transient does not finish within its 100-minute limit in the sign-off run, which
-simulates with one thread. The same deck at tt (commit 72313ac, without the 2 ns step cap), run
-outside sign-off with two threads, took 97 minutes and gave these figures:
-
-| Figure | tt | Limit |
-|---|---|---|
-| five-code error, end-point line (LSB) | 0.42 (2048) | 1 |
-| errors of 1365, 2048, 2047 (LSB) | 0.31, -0.42, -0.36 | |
-| offset at code 0 (LSB) | 23.8 | |
-| gain error (%) | 0.10 | |
-| supply current, vdda + vddd (mA) | 0.379 | 0.45 |
-| vref and vcm currents (uA) | 2.0, -0.9 | |
-| summing node, lowest and highest (V) | -0.21, 1.49 | |
-| capacitor plates, lowest and highest (V) | -0.67, 2.58 | |
-
 The plain switching sequence (every t at +1, same skew, from the model) gives 2.27 LSB at 1365
-and 5.11 LSB at 2047. The step cap moved the flip error at ss_cold by 0.14 LSB, so these figures
-can be off by a similar amount. At ss_cold and ff_cold the five-code run stopped with a solver
-error before the step cap was added. The noise estimate misses its limit by about 4 uV, and the
-OTA's gain is below the 85 dB of the error budget. Every open item is listed in
-`signoff/pending` with its reason.
+and 5.11 LSB at 2047. At ss_hot the first circuit missed by 2.99 LSB, as the OTA nears 2.4 V on
+a 3.0 V supply, and the rebuilt circuit has not been run there outside sign-off. The noise
+estimate misses its limit by about 4 uV, and the OTA's gain is below the 85 dB of the error
+budget. Every open item is listed in `signoff/pending` with its reason.
 
 ## Use
 
@@ -134,5 +139,11 @@ IHP SG13G2 PDK under `PDK_ROOT`. The last line of `signoff run` is its verdict, 
 PASS` is signed off. `SIGNOFF OPEN` means that every item that failed is listed in
 `signoff/pending` with its reason.
 
-Other targets: `make budget` prints the error budget, and `make memory` converts words back to
+The project must sit in a path without capital letters, because ngspice lowers the text of its decks,
+the path of the co-simulated controller included. The whole-circuit benches stop with an error
+otherwise.
+
+Other targets: `make budget` prints the error budget, `make converge` reruns the five codes at tt
+and the flip at ss_cold with half the step cap and a third of reltol and records how far each
+figure moves under `runs/`, and `make memory` converts words back to
 back without reset and records the result under `runs/`.
