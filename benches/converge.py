@@ -49,11 +49,11 @@ def moves(signed, tight, names):
 
 def simulate(bench, corner, tight, root=ROOT):
     environment = dict(os.environ, ATHEL_TIGHT="1" if tight else "0")
+    # signoff sim also exits non-zero when a row of the bench is missed or has no figure yet, so
+    # its exit status is not the bench's; a bench that did not run prints no line of figures
     result = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner], cwd=root, env=environment,
                             capture_output=True, text=True)
-    if result.returncode != 0:
-        raise RuntimeError(f"signoff sim {bench} at {corner} failed:\n{result.stdout}{result.stderr}")
-    return result.stdout
+    return result.stdout + result.stderr
 
 
 def commit():
@@ -91,7 +91,11 @@ def main(argv):
         with ThreadPoolExecutor(2) as pool:
             signed, tight = pool.map(lambda job: simulate(bench, corner, job[0], job[1]),
                                      ((False, ROOT), (True, copy)))
-    rows, largest = moves(figures(signed, bench, corner), figures(tight, bench, corner), FIGURES[bench])
+    try:
+        rows, largest = moves(figures(signed, bench, corner), figures(tight, bench, corner), FIGURES[bench])
+    except ValueError as error:
+        print(f"converge: {error}\n--- signed-off run\n{signed}\n--- tight run\n{tight}", file=sys.stderr)
+        return 1
     text = report(bench, corner, rows, largest)
     runs = ROOT / "runs"
     runs.mkdir(exist_ok=True)
