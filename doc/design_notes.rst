@@ -248,9 +248,12 @@ are kit inverters. The whole-circuit decks keep ngspice's own step control.
 
 With it, full five-code runs of the circuit of commit f7e7c59 (scratch decks, one thread each,
 about ten runs sharing the eight cores) ran to their end at tt, ss_cold and ff_cold in 2,755,
-2,844 and 2,833 CPU s, against 6,255 s before at tt. The plan's 20 CPU minutes are not met. The
-rest would have to come from the solver: ngspice restarting a failed step from its last accepted
-solution, or a device model with voltage limiting.
+2,844 and 2,833 CPU s, against 6,255 s before at tt. In the sign-off run of ``.ci/run`` at commit
+8b03b2c the five-code runs took 2,859 to 3,062 CPU s over the four corners (2,968 s at tt) and the
+whole sign-off run 14,544 CPU s, so on two cores CI would need about two hours. The plan's 20 CPU
+minutes are not met. The rest would have to come from the solver (ngspice restarting a failed step
+from its last accepted solution, or a device model with voltage limiting) or from fewer phase
+transitions per cycle.
 
 Held output moved by the next frame's clear
 -------------------------------------------

@@ -89,24 +89,25 @@ falling clk edge, ahead of phi1. In a flip cycle it follows phi2 alone.
 ## Results
 
 Every figure below is from the schematic (transistors with estimated wire loads and junction
-areas) unless it says model. Nothing is extracted from a layout yet. The whole-circuit figures
-come from full runs of the circuit of commit f7e7c59 made outside the sign-off run, with scratch
-corner headers equal to those of `signoff`, one thread each, on a shared machine (`fivecode` at
-tt, ss_cold and ff_cold, `gates` at ff_cold). The block figures are those of the sign-off run in CI
-at commit 72313ac, whose blocks are unchanged except the ground gates of dac_core.
+areas) unless it says model, and was printed by the full `signoff run signoff/athel.toml` of
+`.ci/run` on a clean clone of commit 8b03b2c (eight cores, one thread for each simulation). Nothing
+is extracted from a layout yet.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit | Source |
 |---|---|---|---|---|---|---|
-| five-code error, end-point line (LSB) | 0.57 | not run | 1.04 | 0.67 | 1 | schematic, `fivecode` |
-| errors of 1365, 2048, 2047 (LSB) | 0.57, 0.07, 0.12 | | 1.04, 0.83, 0.88 | 0.67, 0.06, 0.17 | | schematic, `fivecode` |
-| offset at code 0 (LSB), gain error (%) | 22.6, 0.05 | | 19.6, -0.01 | 25.4, 0.06 | | schematic, `fivecode` |
-| supply current, vdda + vddd (mA) | 0.384 | | 0.297 | 0.406 | 0.45 at tt | schematic, `fivecode` |
-| summing node, lowest and highest (V) | -0.20, 1.49 | | -0.24, 1.49 | -0.24, 1.50 | -0.3, vdda + 0.3 | schematic, `fivecode` |
-| capacitor plates, lowest and highest (V) | -0.20, 2.54 | | -0.24, 2.53 | -0.24, 2.56 | -0.3, vdda + 0.3 | schematic, `fivecode` |
-| five-code run, CPU s with one thread | 2,755 | | 2,844 | 2,833 | 1,200 in the plan | schematic, `fivecode` |
+| five-code error, end-point line (LSB) | 0.58 | 3.45 | 1.00 | 0.67 | 1 | schematic, `fivecode` |
+| errors of 1365, 2048, 2047 (LSB) | 0.58, 0.06, 0.12 | 3.45, 1.29, 1.72 | 1.00, 0.76, 0.80 | 0.67, 0.06, 0.17 | | schematic, `fivecode` |
+| offset at code 0 (LSB), gain error (%) | 22.7, 0.05 | 20.7, -0.03 | 19.7, 0.00 | 25.5, 0.06 | | schematic, `fivecode` |
+| supply current, vdda + vddd (mA) | 0.384 | 0.381 | 0.297 | 0.406 | 0.45 at tt | schematic, `fivecode` |
+| vref and vcm currents (uA) | 2.0, -0.9 | 2.1, -0.9 | 2.1, -0.9 | 1.9, -0.8 | | schematic, `fivecode` |
+| summing node, lowest and highest (V) | -0.20, 1.49 | -0.13, 1.48 | -0.24, 1.49 | -0.24, 1.50 | -0.3, vdda + 0.3 | schematic, `fivecode` |
+| capacitor plates, lowest and highest (V) | -0.20, 2.54 | -0.16, 2.53 | -0.24, 2.53 | -0.24, 2.56 | -0.3, vdda + 0.3 | schematic, `fivecode` |
+| five-code run, CPU s | 2,968 | 2,859 | 3,062 | 3,019 | 1,200 in the plan | schematic, `fivecode` |
 | gate drives outside their window, overlaps, order, pulse errors | | | | 0, 0, 0, 0 | 0 | schematic, `gates` |
-| shortest phase gap, shortest early edge (ns) | | | | 16.1, 6.7 | 10, 5 | schematic, `gates` |
-| slowest level shifter (ns) | | | | 3.0 | 20 | schematic, `gates` |
+| shortest phase gap, shortest early edge (ns) | | | | 16.1, 5.4 | 10, 5 | schematic, `gates` |
+| slowest level shifter (ns) | | | | 2.9 | 20 | schematic, `gates` |
+| h1/h3 settling error at the phi1e edge (LSB) | | | 0.182 | | 0.2 | schematic, `flip` |
+| vref current with one supply absent (uA), start after the later supply (us) | 0, 0 | | | | 1, 10 | schematic, `powerup` |
 | OTA phase margin, lowest configuration (deg) | 65.5 | 64.3 | 65.8 | 65.5 | 55 | schematic, `loop` |
 | OTA open-loop gain, lowest over 0.6 to 2.4 V (dB) | 70.0 | 63.8 | 73.1 | 71.4 | 85 in the budget | schematic, `loop` |
 | bias start-up after vdda at 90% (us) | 0 | 0 | 0 | 0 | 10 | schematic, `startup` |
@@ -115,11 +116,14 @@ at commit 72313ac, whose blocks are unchanged except the ground gates of dac_cor
 | controller outputs unknown after reset | 0 | | | | 0 | Icarus, `ctrl` |
 | residual epsilon squared at epsilon 0.0025, 4096 codes (LSB) | 0.023 | | | | | model, `make budget` |
 
-The plain switching sequence (every t at +1, same skew, from the model) gives 2.27 LSB at 1365
-and 5.11 LSB at 2047. At ss_hot the first circuit missed by 2.99 LSB, as the OTA nears 2.4 V on
-a 3.0 V supply, and the rebuilt circuit has not been run there outside sign-off. The noise
-estimate misses its limit by about 4 uV, and the OTA's gain is below the 85 dB of the error
-budget. Every open item is listed in `signoff/pending` with its reason.
+The whole sign-off run took 3,449 s of wall time and 14,544 CPU s, against the 200 CPU minutes
+(12,000 s) that would let it end within 100 minutes on two cores. The plain switching sequence
+(every t at +1, same skew, from the model) gives 2.27 LSB at 1365 and 5.11 LSB at 2047. At ss_hot
+the five codes bend as the OTA drives vout toward 2.4 V on a 3.0 V supply, and ss_cold sits at the
+limit. Words converted back to back without reset (`make memory`, runs/memory_tt.md) differ from
+their refresh frames by up to 0.38 LSB against 0.1 LSB. The noise estimate misses its limit by
+about 4 uV, and the OTA's gain is below the 85 dB of the error budget. Every open item is listed in
+`signoff/pending` with its reason.
 
 ## Use
 
