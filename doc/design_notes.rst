@@ -262,9 +262,11 @@ After 4095 (0 + 4095) DAC2's top plates hold 1.82 V. The clear of the next frame
 while S* was open, so the bottom plate fell to -0.67 V, the flip nmos on it conducted, and the held
 vout moved by 15.8 LSB. S* now closes at the rising clk edge in every cycle without a flip, and the
 phases rest in phi2 between frames, so S* is closed at the clear. A review of that change showed
-that this alone was not enough: both ground gates discharge 1.82 V through the one S*, which had
+that this alone was not enough. Both ground gates discharge 1.82 V through the one S*, which had
 about half their resistance, and the bottom plate still reached -0.66 V. The ground gates are now
-0.5 um wide (about 2.3 kohm), and the bottom plate stays above -0.18 V.
+0.5 um wide (about 2.3 kohm), and at the clear the bottom plate stays above -0.18 V in the
+reviewers' decks. Over the whole five-code run the lowest plate is at -0.20 V at tt and -0.24 V at
+ss_cold and ff_cold.
 
 Complement lines ahead of their phases
 --------------------------------------

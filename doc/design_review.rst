@@ -104,7 +104,7 @@ finding whose run is not built yet says so and stands in ``signoff/pending``.
      - After 4095 (0 + 4095) the clear of the next frame grounds DAC2's top plates, which hold
        1.82 V, while S* is open. The bottom plate falls to -0.67 V, its flip nmos conducts, and the
        held vout moves by 15.8 LSB for the rest of its hold (read from the waveforms of the first
-       whole-circuit run at tt).
+       whole circuit at tt, commit efac1f3).
      - serious
      - The phases rest in phi2 between frames, S* is closed from the rising clk edge in every
        cycle without a flip, and the ground gates are 0.5 um wide, so S* holds the bottom plate
@@ -112,8 +112,8 @@ finding whose run is not built yet says so and stands in ``signoff/pending``.
      - ``make memory``, where each first-frame window spans the next frame's clear. The move of
        each held vout is not yet printed by ``fivecode``.
    * - R13
-     - 2730 (1365 + 1365) and 2731 (0 + 2731) converted by the whole circuit at tt sit at -0.61
-       and +0.28 LSB on the end-point line, so the step between them is 1.89 LSB (DNL 0.89). The
+     - 2730 (1365 + 1365) and 2731 (0 + 2731), converted by the first whole circuit at tt (commit
+       efac1f3), sit at -0.61 and +0.28 LSB on the end-point line, so the step between them is 1.89 LSB (DNL 0.89). The
        error follows V1 at about -1.4 LSB per volt, the finite-gain loss of the h2 transfer that
        falls on V1 alone.
      - serious
