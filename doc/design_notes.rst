@@ -288,3 +288,12 @@ pair, a few ns earlier than before. The h1 and h3 flips settle until phi1e falls
 at ss_cold grew from 0.182 to 0.228 LSB against its 0.2 LSB row. phi1e now ends on the slow side,
 as in the first circuit, and the flip error is 0.182 LSB again. Its lead over phi1 at ff_cold is
 5.4 ns against the 5 ns row, so little margin is left there.
+
+Flip error against the solver settings
+--------------------------------------
+
+``make converge`` reran the five codes at tt and the flip at ss_cold with half the step cap and a
+third of reltol. No five-code error moved by more than 0.017 LSB, but the h3 flip error moved from
+-0.182 to -0.205 LSB, past the 0.2 LSB of its row. The row is therefore met only at the signed-off
+solver settings, and the h3 flip at ss_cold needs more settling time or a faster OTA. This is not
+fixed yet.

@@ -180,7 +180,8 @@ stages, the inverting output cells and the narrower ground gates.
      - The raised floor was dropped, because full runs with it stopped with "timestep too small"
        (see the design notes). ``make converge`` reruns the five codes with half the step cap and
        a third of reltol, and requires every error to agree within 0.05 LSB.
-     - ``make converge``.
+     - ``make converge``: at tt no five-code error moved by more than 0.017 LSB, and the flip
+       error at ss_cold moved from 0.182 to 0.205 LSB, past its 0.2 LSB row (commit 5c15e1d).
 
 Checked and found sound by the two reviews: the merged enables (samp, pre and cut, and cfrst with
 d1_flip, are equal in every cycle of the frame); the phase clock's cycles, its glitch-free gating

@@ -116,14 +116,16 @@ is extracted from a layout yet.
 | controller outputs unknown after reset | 0 | | | | 0 | Icarus, `ctrl` |
 | residual epsilon squared at epsilon 0.0025, 4096 codes (LSB) | 0.023 | | | | | model, `make budget` |
 
-The whole sign-off run took 3,449 s of wall time and 14,544 CPU s, against the 200 CPU minutes
-(12,000 s) that would let it end within 100 minutes on two cores. The plain switching sequence
-(every t at +1, same skew, from the model) gives 2.27 LSB at 1365 and 5.11 LSB at 2047. At ss_hot
-the five codes bend as the OTA drives vout toward 2.4 V on a 3.0 V supply, and ss_cold sits at the
-limit. Words converted back to back without reset (`make memory`, runs/memory_tt.md) differ from
-their refresh frames by up to 0.38 LSB against 0.1 LSB. The noise estimate misses its limit by
-about 4 uV, and the OTA's gain is below the 85 dB of the error budget. Every open item is listed in
-`signoff/pending` with its reason.
+Rerun with half the step cap and a third of reltol (`make converge`, runs/converge_fivecode_tt.md),
+no five-code error at tt moves by more than 0.017 LSB, but the flip error at ss_cold moves from
+0.182 to 0.205 LSB, past its 0.2 LSB row (runs/converge_flip_ss_cold.md). The whole sign-off run
+took 3,449 s of wall time and 14,544 CPU s, against the 200 CPU minutes (12,000 s) that would let it
+end within 100 minutes on two cores. The plain switching sequence (every t at +1, same skew, from
+the model) gives 2.27 LSB at 1365 and 5.11 LSB at 2047. At ss_hot the five codes bend as the OTA
+drives vout toward 2.4 V on a 3.0 V supply, and ss_cold sits at the limit. Words converted back to
+back without reset (`make memory`, runs/memory_tt.md) differ from their refresh frames by up to 0.38
+LSB against 0.1 LSB. The noise estimate misses its limit by about 4 uV, and the OTA's gain is below
+the 85 dB of the error budget. Every open item is listed in `signoff/pending` with its reason.
 
 ## Use
 
