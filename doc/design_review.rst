@@ -109,8 +109,8 @@ finding whose run is not built yet says so and stands in ``signoff/pending``.
      - The phases rest in phi2 between frames, S* is closed from the rising clk edge in every
        cycle without a flip, and the ground gates are 0.5 um wide, so S* holds the bottom plate
        at the clear (finding G1 below).
-     - ``make memory``, where each first-frame window spans the next frame's clear. The move of
-       each held vout is not yet printed by ``fivecode``.
+     - ``plate_min_v`` of ``fivecode`` (-0.20 V at tt, -0.24 V at worst). The move of each held
+       vout is not yet printed by ``fivecode`` (``hold_move`` in ``signoff/pending``).
    * - R13
      - 2730 (1365 + 1365) and 2731 (0 + 2731), converted by the first whole circuit at tt (commit
        efac1f3), sit at -0.61 and +0.28 LSB on the end-point line, so the step between them is 1.89 LSB (DNL 0.89). The
@@ -147,7 +147,8 @@ stages, the inverting output cells and the narrower ground gates.
      - serious
      - Ground gates narrowed to 0.5 um, about 2.3 kohm. The bottom plate then stays above -0.18 V
        at every corner.
-     - ``make memory`` and the plate extremes of ``fivecode``.
+     - The plate extremes of ``fivecode``. The held-output move itself is not printed yet, as
+       for R12.
    * - G2
      - In bit 10 of 2047 (1023 + 1024) DAC1 grounds a capacitor that holds 1.798 V, with S*
        closed. The bottom plate reaches -0.34 V at tt, past the -0.3 V limit of the plates.
