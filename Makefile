@@ -5,7 +5,7 @@ CORNER ?= tt
 VVP := build/ctrl/athel_ctrl_cosim.vvp
 RTL := rtl/athel_ctrl.sv rtl/athel_ctrl_cosim.sv
 
-.PHONY: all test check fivecode memory converge budget signoff pending clean
+.PHONY: all test check fivecode memory converge splitjump excursion mismatch budget signoff pending clean
 
 all: $(VVP)
 
@@ -32,6 +32,15 @@ memory: all
 converge: all
 	$(PYTHON) benches/converge.py fivecode tt
 	$(PYTHON) benches/converge.py flip ss_cold
+
+splitjump: all
+	$(PYTHON) benches/record.py splitjump tt ss_hot
+
+excursion: all
+	$(PYTHON) benches/record.py excursion ss_hot ff_cold
+
+mismatch: all
+	$(PYTHON) benches/record.py fivecode tt -- --samples 3 --seed 1
 
 budget:
 	$(PYTHON) -m model.budget

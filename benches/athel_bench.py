@@ -1,4 +1,4 @@
-"""Whole-circuit transient of ATHEL in ngspice, the controller co-simulated in Icarus."""
+"""Whole-circuit transient of ATHEL in ngspice, the controller run first in Icarus through d_cosim."""
 
 import os
 import re
@@ -18,6 +18,12 @@ RELTOL = 1e-4
 RAMP = 0.5e-6
 WORD_BITS = 12
 ENABLE_BITS = 13
+
+# the controller's run; its output bridge has 0.15 ns edges
+CONTROLLER_STEP = 2e-9
+CONTROLLER_VCD = "controller.vcd"
+CONTROLLER_SOURCES = "controller.inc"
+BRIDGE_EDGE = 0.15e-9
 
 # each plate that a flip or a transfer can push past a junction
 PLATES = [
@@ -139,13 +145,89 @@ def numerics():
     return MAX_STEP, RELTOL
 
 
+class Deck(str):
+    """Transistor deck text; controller is the deck that runs the controller alone, or None."""
+
+    controller = None
+
+    def replace(self, old, new, count=-1):
+        edited = Deck(str.replace(self, old, new, count))
+        edited.controller = self.controller
+        return edited
+
+
+def controller_deck(title, stimulus, stop, header, clock=None):
+    """The controller alone in d_cosim on the bench's inputs, its outputs written as a VCD."""
+    cosim = (ROOT / "benches" / "ctrl_cosim.inc").read_text().replace("$ROOT", str(ROOT))
+    lines = [f"{title}, controller alone", f".include {header}", cosim]
+    lines += clock or clock_source()
+    lines += stimulus.sources()
+    lines += [
+        ".control",
+        f"tran 20n {stop:.6e} 0 {CONTROLLER_STEP:.1e} uic",
+        "eprvcd " + " ".join(f"ctrl_q{bit}" for bit in reversed(range(ENABLE_BITS + 1))) + f" > {CONTROLLER_VCD}",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def vcd_changes(text):
+    """Value changes of each one-bit wire of a VCD, as {name: [(seconds, '0'|'1'|'x'|'z')]}."""
+    codes, changes, scale, time = {}, {}, None, None
+    for line in text.splitlines():
+        line = line.strip()
+        if not line:
+            continue
+        if line.startswith("$timescale"):
+            match = re.match(r"\$timescale\s+1\s*(ps|ns|fs)\s+\$end", line)
+            if not match:
+                raise ValueError(f"unread VCD timescale: {line}")
+            scale = {"fs": 1e-15, "ps": 1e-12, "ns": 1e-9}[match.group(1)]
+        elif line.startswith("$var"):
+            match = re.match(r"\$var\s+\w+\s+1\s+(\S+)\s+(\S+)\s+\$end", line)
+            if not match:
+                raise ValueError(f"unread VCD variable: {line}")
+            codes[match.group(1)] = match.group(2)
+            changes[match.group(2)] = []
+        elif line.startswith("#"):
+            if scale is None:
+                raise ValueError("VCD time before its timescale")
+            time = int(line[1:]) * scale
+        elif line.startswith("$"):
+            continue
+        elif line[0] in "01xzXZ" and line[1:] in codes:
+            changes[codes[line[1:]]].append((0.0 if time is None else time, line[0].lower()))
+        else:
+            raise ValueError(f"unread VCD line: {line}")
+    return changes
+
+
+def controller_sources(changes):
+    """PWL sources that play the controller's outputs with the output bridge's edges."""
+    level = {"0": "0", "1": "{vddd}", "x": "{vddd/2}", "z": "{vddd/2}"}
+    lines = []
+    for bit in range(ENABLE_BITS + 1):
+        wire = f"ctrl_q{bit}"
+        pin = "pclk" if bit == ENABLE_BITS else f"ctl{bit}"
+        if not changes.get(wire):
+            raise ValueError(f"the controller run gave no values for {wire}")
+        points = [(0.0, level[changes[wire][0][1]])]
+        value = changes[wire][0][1]
+        for time, new in changes[wire][1:]:
+            if new == value:
+                continue
+            points += [(time, level[value]), (time + BRIDGE_EDGE, level[new])]
+            value = new
+        lines.append(f"vctrl_{pin} {pin} 0 pwl(" + " ".join(f"{t:.6e} {v}" for t, v in points) + ")")
+    return lines
+
+
 def deck(title, stimulus, stop, measures, header, netlist, skew=True, cosim=True, clock=None, probes=(),
          supplies=None):
     supplies = supplies or supply_ramps()
     max_step, reltol = numerics()
-    controller = ""
-    if cosim:
-        controller = (ROOT / "benches" / "ctrl_cosim.inc").read_text().replace("$ROOT", str(ROOT))
     controls = " ".join(f"ctl{bit}" for bit in range(ENABLE_BITS))
     side = skew_side()
     lines = [
@@ -153,7 +235,9 @@ def deck(title, stimulus, stop, measures, header, netlist, skew=True, cosim=True
         f".include {header}",
         f".include {netlist}",
         f".include {ROOT}/design/athel_analog.spice",
-        controller,
+        # the controller takes no input from the transistors, so it runs first on the same inputs and
+        # its outputs are played here, which spares this deck the event-driven bridges
+        f".include {CONTROLLER_SOURCES}" if cosim else "",
         f"xdut vdda vddd 0 vref vcm vout pclk {controls} athel_analog",
         # every node starts at 0 and the supplies ramp, so no latch is left at a false operating point
     ]
@@ -174,12 +258,10 @@ def deck(title, stimulus, stop, measures, header, netlist, skew=True, cosim=True
     saved = ["v(vout)", f"v({SUM})"] + [f"v({p})" for p in PLATES] + [
         "i(vvdda)", "i(vvddd)", "i(vvref)", "i(vvcm)"] + [f"v({probe})" for probe in probes]
     lines += [
-        # step control stays at ngspice's own: with the co-simulated controller it cuts trtol to 1;
-        # xtrtol 7 or a charge floor of 0.1 or 1 pC took up to three times fewer steps but stopped
-        # the runs with "timestep too small" (see the design notes, run time). steps are capped at
-        # 2 ns, the clock edge, because a long step that runs into an edge after a quiet stretch
-        # can make the newton iteration diverge
-        f".options reltol={reltol:.3g}",
+        # trtol 1, the value ngspice takes with event nodes. at 7, or with a raised charge floor, runs
+        # stop with "timestep too small" where a long step meets an rc ramp tripping its inverter (see
+        # the design notes, run time). steps are capped at 2 ns, the clock edge
+        f".options reltol={reltol:.3g} trtol=1",
         ".control",
         "save " + " ".join(saved),
         f"tran 20n {stop:.6e} 0 {max_step:.1e} uic",
@@ -191,23 +273,43 @@ def deck(title, stimulus, stop, measures, header, netlist, skew=True, cosim=True
             lines.append(f"meas tran {name} {text}")
         lines.append(f'echo "@ {name} $&{name}"')
     lines += [".endc", ".end", ""]
-    return "\n".join(lines)
+    text = Deck("\n".join(lines))
+    if cosim:
+        text.controller = controller_deck(title, stimulus, stop, header, clock)
+    return text
+
+
+def ngspice(folder, name, text):
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    log = folder / f"{name}.log"
+    with open(log, "w") as out:
+        status = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=out,
+                                stderr=subprocess.STDOUT, env=os.environ.copy()).returncode
+    if status != 0:
+        raise RuntimeError(f"ngspice exited with {status}; see {log}")
+    return log.read_text(errors="replace"), log
 
 
 def run(deck_text, folder, name):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    path = folder / f"{name}.sp"
-    path.write_text(deck_text)
-    log = folder / f"{name}.log"
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    with open(log, "w") as out:
-        status = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=out,
-                                stderr=subprocess.STDOUT, env=os.environ.copy()).returncode
+    controller = getattr(deck_text, "controller", None)
+    if controller:
+        (folder / CONTROLLER_VCD).unlink(missing_ok=True)
+        text, log = ngspice(folder, f"{name}_controller", controller)
+        parse(text, log)
+        vcd = folder / CONTROLLER_VCD
+        if not vcd.exists():
+            raise RuntimeError(f"the controller run wrote no {CONTROLLER_VCD}; see {log}")
+        sources = controller_sources(vcd_changes(vcd.read_text()))
+        (folder / CONTROLLER_SOURCES).write_text("* controller outputs, written by athel_bench.py from "
+                                                 f"{CONTROLLER_VCD}\n" + "\n".join(sources) + "\n")
+    elif CONTROLLER_SOURCES in deck_text:
+        raise RuntimeError("the deck plays the controller's outputs but carries no controller run")
+    text, log = ngspice(folder, name, deck_text)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-    text = log.read_text(errors="replace")
-    if status != 0:
-        raise RuntimeError(f"ngspice exited with {status}; see {log}")
     return parse(text, log), cpu
 
 

@@ -67,7 +67,7 @@ def commit():
 
 def report(bench, corner, rows, largest):
     lines = [f"# {bench} at {corner}: signed-off numerics against tighter ones", "",
-             f"Made by make converge on {commit()}. Schematic, controller co-simulated in Icarus. "
+             f"Made by make converge on {commit()}. Schematic, controller run in Icarus and played into the transistors. "
              "The tight run halves the step cap and divides reltol by 3.", "",
              "| figure | signed off | tight | move |", "|---|---|---|---|"]
     lines += [f"| {name} | {first:.4f} | {second:.4f} | {move:+.4f} |" for name, first, second, move in rows]

@@ -1,4 +1,4 @@
-"""Gate drives of the gates bench against their phase windows and the frame table."""
+"""Gate drives of the five-code run against their phase windows and the frame table."""
 
 import itertools
 import pathlib
@@ -59,6 +59,40 @@ SHIFTER_OUTPUTS = ["clk_high"] + [f"e{i}" for i in range(len(ENABLES))]
 
 class WaveformError(Exception):
     pass
+
+
+def probe_names():
+    """Circuit nodes of the whole-circuit deck and the names that the checker reads them under."""
+    names = {"vdda": "vdda", "vddd": "vddd", "clk": "clk", "xdut.cpclk": "clk_low", "xdut.pclkh": "clk_high"}
+    for bit in range(len(ENABLES)):
+        names[f"xdut.c{bit}"] = f"ctl_low{bit}"
+        names[f"xdut.e{bit}"] = f"e{bit}"
+    for phase in PHASES:
+        names[f"xdut.{phase}"] = phase
+    for drive in DRIVES:
+        names[f"xdut.g_{drive}"] = drive
+        if drive in COMPLEMENTED:
+            names[f"xdut.g_{drive}b"] = drive + "b"
+    return names
+
+
+def table_commands(path, names):
+    """ngspice commands that write the probed nodes and the vdda current to a table."""
+    vectors = " ".join(f"v({node})" for node in names) + " idda"
+    return f"let idda = -i(vvdda)\nset wr_singlescale\nset wr_vecnames\nwrdata {path} {vectors}"
+
+
+def rename_table(path, names):
+    """Give the table's columns the checker's names."""
+    path = pathlib.Path(path)
+    if not path.exists():
+        raise WaveformError(f"the run wrote no waveform table {path.name}")
+    lines = path.read_text().splitlines()
+    if not lines:
+        raise WaveformError(f"{path.name} is empty")
+    header = lines[0].split()
+    renamed = [names.get(name[2:-1] if name.startswith("v(") else name, name) for name in header]
+    path.write_text(" ".join(renamed) + "\n" + "\n".join(lines[1:]) + "\n")
 
 
 def required_columns():

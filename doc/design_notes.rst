@@ -250,10 +250,109 @@ With it, full five-code runs of the circuit of commit f7e7c59 (scratch decks, on
 about ten runs sharing the eight cores) ran to their end at tt, ss_cold and ff_cold in 2,755,
 2,844 and 2,833 CPU s, against 6,255 s before at tt. In the sign-off run of ``.ci/run`` at commit
 8b03b2c the five-code runs took 2,859 to 3,062 CPU s over the four corners (2,968 s at tt) and the
-whole sign-off run 14,544 CPU s, so on two cores CI would need about two hours. The plan's 20 CPU
-minutes are not met. The rest would have to come from the solver (ngspice restarting a failed step
-from its last accepted solution, or a device model with voltage limiting) or from fewer phase
-transitions per cycle.
+whole sign-off run 14,544 CPU s, so on two cores CI would need about two hours.
+
+Controller played into the transistors
+--------------------------------------
+
+The controller takes no input from the transistors: its inputs are the bench's clk, rst_n, strobe
+and y. The whole-circuit benches therefore run it first, alone in ngspice through d_cosim with the
+same input sources and bridges, write its outputs as a VCD, and play them into the transistor deck
+as piecewise-linear sources with the bridge's 0.15 ns edges. The transistor deck has no event
+nodes, and ngspice's trtol, which it cuts to 1 where event nodes are present, is set to 1 in the
+deck.
+
+Each variant was run on the same stretch of the five-code deck at tt (reset and the whole frame of
+code 0, 15 us, scratch decks, one thread each, six to nine runs sharing the eight cores).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Controller and step control
+     - CPU s
+     - Accepted timepoints
+     - Newton iterations
+     - vout of code 0 (V)
+   * - Co-simulated, gear, trtol 1 (as signed off at 8b03b2c)
+     - 423
+     - 34,432
+     - 104,115
+     - 0.609970
+   * - Co-simulated, xtrtol 7
+     - 321
+     - 21,695
+     - 69,540
+     - 0.609942
+   * - Played, gear, trtol 1
+     - 358
+     - 34,346
+     - 103,637
+     - 0.609970
+   * - Played, gear, trtol 2
+     - 317
+     - 29,159
+     - 90,230
+     - 0.609963
+   * - Played, gear, trtol 3
+     - 280
+     - 26,405
+     - 82,443
+     - 0.609959
+   * - Played, gear, trtol 7
+     - stopped at 12.78 us
+     -
+     -
+     -
+   * - Played, gear, trtol 7, 5 ns step cap
+     - 276
+     - 17,865
+     - 62,092
+     - 0.609939
+   * - Played, gear, trtol 20
+     - 256
+     - 17,017
+     - 55,767
+     - 0.609886
+   * - Played, trapezoidal, trtol 7
+     - 241
+     - 17,574
+     - 56,972
+     - 0.609956
+   * - Played, gear, trtol 7, reltol 1e-3
+     - stopped at 6.78 us
+     -
+     -
+     -
+   * - Played, gear, trtol 7, itl4 40
+     - stopped at 12.78 us
+     -
+     -
+     -
+   * - Played, gear, trtol 7, reltol 1e-3, itl4 40, 5 ns cap
+     - stopped at 9.51 us
+     -
+     -
+     -
+
+Playing the controller takes the same steps and gives the same output as co-simulating it, and
+saves the event handling. A larger trtol saves steps but moves the output of code 0 by up to
+0.19 LSB, and at trtol 7 runs stop with "timestep too small". Three of the four stops fell 28 to
+29 ns after a falling clk edge, where the gap delay's rc ramp trips its inverter and phi2 rises:
+the step before it was at the 2 ns cap, and every smaller step after it failed again, with more
+Newton iterations allowed (itl4) as well. The fourth fell 9.7 ns after a rising edge. A full run at
+ss_cold with trapezoidal steps and trtol 7 stopped 36 ns after a falling edge (6.79 us). trtol 2
+and 3 were run on the stretch only, not over full runs at every corner, so trtol stays at 1.
+Full five-code runs with the played controller (gear, trtol 1, 2 ns cap) gave the same five-code
+errors as the co-simulated ones and took 1,807 to 1,941 CPU s over the four corners (1,907 s at
+tt), against 2,859 to 3,062 s co-simulated.
+
+The gate windows are now judged on the five-code run itself, which writes the probed nodes to a
+table (the separate gates run of codes 2047 and 2048 at ff_cold took 1,203 CPU s). Its figures at
+ff_cold are the same as those of the separate run.
+
+A shared vddd-absent detector for the 14 shifters would remove 26 MOSFETs, about 5% of the cost of
+a Newton iteration. Its review found that the shared node's wire weakens the R8 clamp (see the
+design review), so it was not built.
 
 Held output moved by the next frame's clear
 -------------------------------------------
@@ -267,6 +366,22 @@ about half their resistance, and the bottom plate still reached -0.66 V. The gro
 0.5 um wide (about 2.3 kohm), and at the clear the bottom plate stays above -0.18 V in the
 reviewers' decks. Over the whole five-code run the lowest plate is at -0.20 V at tt and -0.24 V at
 ss_cold and ff_cold.
+
+Hold glitch before h1
+---------------------
+
+The five-code run now prints the largest move of each held vout from its read value until the next
+frame's h1. The largest moves are 0.16 to 0.20 LSB at tt, 0.09 to 0.11 LSB at ss_hot and ss_cold
+and 0.30 to 0.32 LSB at ff_cold. A scratch run of the first two frames at ff_cold shows where: the
+held output returns to within 0.01 LSB at the end of every cycle, and its largest dip, 0.31 LSB for
+about 10 ns, comes where phi2 rises in cycle 17 of the next frame. There the
+latches of samp and d1_flip open for h1, and the pass-gate drivers of cs_out, cs_cmr, pre_out,
+cf_rst and the flip take their new enables: the enable's rising edge and its complement's falling
+edge couple through the drivers' pass gates and keepers into the off gate lines, which dip by 35
+to 50 mV. The off switches pass this to the floating Cs plates (1.7 mV) and to the summing node
+(0.5 mV). Driving cf_outb from cf_out through an inverter changed nothing (0.32 LSB). The row
+``hold_move`` (0.1 LSB) is missed. Balancing the enable coupling in the drivers is the next
+remedy; it is not built.
 
 Complement lines ahead of their phases
 --------------------------------------

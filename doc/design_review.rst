@@ -191,3 +191,43 @@ the phi1-class latches shut until phi2 rises 17 to 26 ns after the launch; R2 fo
 the charging, flip and Cs gates; R8 with vddd absent and with vdda absent; R10, with cf_in falling
 5.0 to 8.6 ns before pre rises; the S* order in bit and flip cycles; the phase gaps (17 to 26 ns);
 a stopped and restarted phase clock; the ground gates' settling at ss_cold.
+
+Review of a shared vddd-absent detector
+---------------------------------------
+
+To cut the cost of each Newton iteration, one detector (the long nmos and the off pmos, both at
+m = 14) was proposed for all 14 shifters in place of one in each, with a 20 fF wire on the shared
+node. A reviewer who had no part in it read it before it was built, against R2, R8, R9 and R10, and
+ran decks of 14 shifters with kit output cells at the four corners (72 transients, vdda first and
+vddd first, a running case with 12 shifters switching together, and vddd lost with vdda up).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The shared node's wire adds about a third to its capacitance, so the lift from vdda with
+       vddd absent falls from 1.45 to 1.55 V to 1.09 to 1.17 V (20 fF), against a clamp threshold of
+       0.89 to 0.96 V. At 40 fF the clamp fails at ss_cold: twelve shifters hold q at 2.38 V for
+       the whole 20 us. During the ramp q of the phi1-class shifters peaks at 1.4 to 1.7 V (0.16 to
+       0.33 V with a detector in each shifter).
+     - serious
+     - Size the off pmos against the wire (m = 31 with 40 fF restored 1.39 to 1.53 V), or couple
+       the node to vdda. The change saves about 5% of the run time, and even with the larger pmos
+       the ramp-time peak at ss_cold stays near 1.2 V, so it was not built.
+     - Not built.
+   * - V2
+     - With vdda up and vddd lost, the absent node stays below 0.13 V for at least 55 us at every
+       corner and q holds its last value. The same holds for the detector in each shifter.
+     - minor
+     - None yet. R8 and the power-up bench cover vddd absent at power-up only.
+     - Not covered (``vddd_loss_clamp`` in ``signoff/pending``).
+
+The reviewer found the change sound for R2 (absent stays within 16 uV with vddd up, the kick of 12
+shifters switching together is smaller on the shared node, and the shifter delays move by less
+than 10 ps), R9 and R10 (not touched) and H1 (the phase-clock shifter's edges move by at most 3 ps).

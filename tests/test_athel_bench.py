@@ -78,9 +78,86 @@ def test_flip_edges_follow_the_stretched_clock():
 
 
 def test_gate_probes_name_every_drive_once():
-    from benches.gates import probes
+    from benches.gates_check import probe_names as probes
     from benches.gates_check import required_columns
     names = probes()
     assert len(set(names.values())) == len(names)
     missing = set(required_columns()) - set(names.values()) - {"idda"}
     assert not missing
+
+
+VCD = """$date today $end
+$timescale 1 ps $end
+$var wire 1 ! ctrl_q13 $end
+$var wire 1 " ctrl_q0 $end
+$enddefinitions $end
+$dumpvars
+0!
+0"
+$end
+#2000334
+x!
+#2251096
+0!
+#6250241
+1"
+1!
+#6500000
+0"
+"""
+
+
+def test_vcd_changes_keep_times_and_levels():
+    from benches.athel_bench import vcd_changes
+    changes = vcd_changes(VCD)
+    assert changes["ctrl_q13"] == [(0.0, "0"), (pytest.approx(2.000334e-6), "x"), (pytest.approx(2.251096e-6), "0"),
+                                   (pytest.approx(6.250241e-6), "1")]
+    assert [level for _, level in changes["ctrl_q0"]] == ["0", "1", "0"]
+
+
+@pytest.mark.parametrize("text", [
+    VCD.replace("$timescale 1 ps $end", "$timescale 10 ps $end"),
+    VCD.replace("#6250241", "#62x50241"),
+    VCD.replace("1\"\n", "1?\n"),
+])
+def test_vcd_changes_reject_garbled_files(text):
+    from benches.athel_bench import vcd_changes
+    with pytest.raises(ValueError):
+        vcd_changes(text)
+
+
+def test_controller_sources_play_each_change_with_the_bridge_edge():
+    from benches.athel_bench import BRIDGE_EDGE, ENABLE_BITS, controller_sources
+    changes = {f"ctrl_q{bit}": [(0.0, "0")] for bit in range(ENABLE_BITS + 1)}
+    changes["ctrl_q13"] = [(0.0, "0"), (2e-6, "x"), (2.25e-6, "0"), (6.25e-6, "1")]
+    changes["ctrl_q0"] = [(0.0, "1"), (3e-6, "1"), (4e-6, "0")]
+    lines = {line.split()[1]: line for line in controller_sources(changes)}
+    assert len(lines) == ENABLE_BITS + 1
+    pclk = lines["pclk"]
+    points = pclk[pclk.index("(") + 1:-1].split()
+    times = [float(t) for t in points[0::2]]
+    levels = points[1::2]
+    assert levels == ["0", "0", "{vddd/2}", "{vddd/2}", "0", "0", "{vddd}"]
+    assert times[1:3] == [pytest.approx(2e-6), pytest.approx(2e-6 + BRIDGE_EDGE)]
+    assert times[-1] == pytest.approx(6.25e-6 + BRIDGE_EDGE)
+    ctl0 = lines["ctl0"]
+    # a repeated value is no change; the fall starts at 4 us, not 3 us
+    assert ctl0.endswith("pwl(0.000000e+00 {vddd} 4.000000e-06 {vddd} 4.000150e-06 0)")
+
+
+def test_controller_sources_fail_on_a_missing_output():
+    from benches.athel_bench import ENABLE_BITS, controller_sources
+    changes = {f"ctrl_q{bit}": [(0.0, "0")] for bit in range(ENABLE_BITS)}
+    with pytest.raises(ValueError, match="ctrl_q13"):
+        controller_sources(changes)
+
+
+def test_edited_deck_keeps_its_controller_run():
+    from benches.fivecode import CODES, schedule
+    from benches.athel_bench import CONTROLLER_SOURCES, deck
+    stimulus, windows, frames, stop = schedule(CODES)
+    text = deck("t", stimulus, stop, [], "header.spice", "cells.spice")
+    assert CONTROLLER_SOURCES in text and "d_cosim" not in text and "d_cosim" in text.controller
+    edited = text.replace(".endc", "echo done\n.endc")
+    assert edited.controller == text.controller
+    assert "trtol=1" in text

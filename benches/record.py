@@ -1,0 +1,101 @@
+"""Whole-circuit benches too long for CI, run at chosen corners and recorded under runs/."""
+
+import re
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from benches.converge import CONFIG, commit, figures
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# what each record is for, and its bound where the plan gives one
+PURPOSE = {
+    "splitjump": ("2730, 2731, 2047 and 2048 each from reset, with 0 and 4095 for the end points. "
+                  "The step across each split jump must be within 0.3 LSB of one LSB."),
+    "excursion": ("0 then 4095, 0 then 2731 and 0 then 3413, frame after frame, each pair after a reset. "
+                  "Every plate must stay within -0.3 V and vdda + 0.3 V."),
+    "fivecode": "The five codes each from reset.",
+}
+
+
+def simulate(bench, corner, extra):
+    out = ROOT / "build" / "record" / f"{bench}_{corner}{'_' + '_'.join(option.lstrip('-') for option in extra) if extra else ''}"
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(out)] + list(extra)
+    started = time.time()
+    # signoff sim also exits non-zero when a row is missed, so the figures line decides
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    return " ".join(command[1:]), result.stdout + result.stderr, time.time() - started, out
+
+
+def sample_figures(out, bench, corner):
+    """Figures that each mismatch sample's run printed, as {sample: {name: value}}."""
+    samples = {}
+    for folder in sorted((Path(out) / "spec" / bench).glob(f"{corner}_sample_*")):
+        log = folder / "command.log"
+        values = {}
+        if log.exists():
+            for line in log.read_text(errors="replace").splitlines():
+                match = re.fullmatch(r"(\w+) = (-?[0-9.]+(?:e[-+]?[0-9]+)?)", line.strip())
+                if match:
+                    values[match.group(1)] = float(match.group(2))
+        samples[folder.name.rsplit("_", 1)[-1]] = values
+    return samples
+
+
+def report(bench, corner, command, text, wall, samples=None):
+    lines = [f"# {bench} at {corner}", "", f"Made by `{command}` (make {bench}) on {commit()}, "
+             f"{time.strftime('%Y-%m-%d')}. Schematic, controller run in Icarus and played into the transistors. "
+             f"Wall time {wall / 60:.0f} min.", "", PURPOSE.get(bench, ""), ""]
+    try:
+        values = figures(text, bench, corner)
+    except ValueError as error:
+        lines += [f"The run gave no figures ({error}). Its output:", "", "```", text.strip(), "```"]
+        return "\n".join(lines) + "\n", False
+    lines += ["| figure | value |", "|---|---|"]
+    lines += [f"| {name} | {value:g} |" for name, value in values.items()]
+    ok = True
+    if samples is not None:
+        names = [name for name in values if name.startswith("error_") or name == "max_error_lsb"]
+        lines += ["", "Mismatch samples (kit mismatch models on, on top of the skew):", "",
+                  "| sample | " + " | ".join(names) + " |", "|---" * (len(names) + 1) + "|"]
+        for sample, figures_of in samples.items():
+            row = [f"{figures_of[name]:g}" if name in figures_of else "no value" for name in names]
+            ok &= all(name in figures_of for name in names)
+            lines.append(f"| {sample} | " + " | ".join(row) + " |")
+        if not samples:
+            lines.append("No sample ran.")
+            ok = False
+    return "\n".join(lines) + "\n", ok
+
+
+def main(argv):
+    if len(argv) < 3:
+        print("usage: record.py BENCH CORNER [CORNER ...] [-- SIGNOFF_SIM_OPTIONS]", file=sys.stderr)
+        return 2
+    bench = argv[1]
+    corners, extra = argv[2:], []
+    if "--" in corners:
+        split = corners.index("--")
+        corners, extra = corners[:split], corners[split + 1:]
+    with ThreadPoolExecutor(len(corners)) as pool:
+        results = list(pool.map(lambda corner: simulate(bench, corner, extra), corners))
+    runs = ROOT / "runs"
+    runs.mkdir(exist_ok=True)
+    status = 0
+    for corner, (command, text, wall, out) in zip(corners, results):
+        samples = sample_figures(out, bench, corner) if "--samples" in extra else None
+        record, ok = report(bench, corner, command, text, wall, samples)
+        suffix = "_" + "_".join(option.lstrip("-") for option in extra) if extra else ""
+        (runs / f"{bench}_{corner}{suffix}.md").write_text(record)
+        print(record)
+        status |= 0 if ok else 1
+    return status
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

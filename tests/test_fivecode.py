@@ -1,0 +1,80 @@
+import pytest
+
+from benches.athel_bench import PERIOD
+from benches.fivecode import CODES, hold_moves, hold_spans, schedule
+
+STEP = 1.8 / 4096
+
+
+def test_move_is_the_farther_extreme_in_steps():
+    reads = {0: 0.6, 4095: 2.4}
+    highs = {0: 0.6 + 0.05 * STEP, 4095: 2.4 + 0.3 * STEP}
+    lows = {0: 0.6 - 0.2 * STEP, 4095: 2.4 - 0.1 * STEP}
+    moves = hold_moves(reads, highs, lows, STEP)
+    assert moves[0] == pytest.approx(0.2, rel=1e-9)
+    assert moves[4095] == pytest.approx(0.3, rel=1e-9)
+
+
+@pytest.mark.parametrize("up, down", [(0.4, 0.1), (0.1, 0.4)])
+def test_move_takes_the_larger_side_in_both_orders(up, down):
+    moves = hold_moves({1365: 1.2}, {1365: 1.2 + up * STEP}, {1365: 1.2 - down * STEP}, STEP)
+    assert moves[1365] == pytest.approx(0.4, rel=1e-9)
+
+
+def test_move_scales_with_the_step():
+    reads, highs, lows = {2048: 1.5}, {2048: 1.5 + 0.2 * STEP}, {2048: 1.5}
+    assert hold_moves(reads, highs, lows, 2 * STEP)[2048] == pytest.approx(0.1, rel=1e-9)
+
+
+@pytest.mark.parametrize("highs, lows, step", [
+    ({}, {0: 0.6}, STEP),
+    ({0: float("nan")}, {0: 0.6}, STEP),
+    ({0: 0.61}, {0: 0.6}, 0.0),
+    ({0: 0.59}, {0: 0.58}, STEP),
+])
+def test_missing_or_garbled_hold_figures_fail(highs, lows, step):
+    with pytest.raises(ValueError):
+        hold_moves({0: 0.6}, highs, lows, step)
+
+
+def test_each_hold_ends_before_the_next_h1():
+    stimulus, windows, frames, stop = schedule(CODES)
+    spans = hold_spans(windows, frames, stop)
+    for index, ((begin, end), (window_begin, window_end)) in enumerate(zip(spans, windows)):
+        assert begin == window_begin and end > window_end
+        if index + 1 < len(frames):
+            # h1 is cycle 18 of the next frame, whose clear (cycle 5) lies inside the span
+            assert end == pytest.approx(frames[index + 1][0] + 18 * PERIOD - 1e-9)
+            assert frames[index + 1][0] + 5 * PERIOD < end
+    assert spans[-1][1] == stop
+
+
+def test_a_tuple_is_converted_frame_after_frame_after_one_reset():
+    from benches.fivecode import words_of
+    codes = [(0, 4095), 2731]
+    assert words_of(codes) == [0, 4095, 2731]
+    stimulus, windows, frames, stop = schedule(codes)
+    assert frames[1][0] == pytest.approx(frames[0][1])
+    # one reset cycle and two strobe-sync cycles before the third frame
+    assert frames[2][0] == pytest.approx(frames[1][1] + 3 * PERIOD)
+    resets = [time for time, level in stimulus.levels["rst_n"] if level == 0][1:]
+    assert len(resets) == 2
+
+
+def test_jump_steps_in_lsb_of_the_end_point_line():
+    from benches.fivecode import jump_steps
+    step = 1.01 * STEP
+    outputs = {code: 0.6 + code * step for code in (0, 4095, 2730, 2047)}
+    outputs[2731] = outputs[2730] + 1.8 * step
+    outputs[2048] = outputs[2047] + 0.5 * step
+    steps = jump_steps(outputs)
+    assert steps[(2730, 2731)] == pytest.approx(1.8, rel=1e-9)
+    assert steps[(2047, 2048)] == pytest.approx(0.5, rel=1e-9)
+
+
+def test_jump_steps_need_every_code():
+    from benches.fivecode import jump_steps
+    with pytest.raises(ValueError):
+        jump_steps({0: 0.6, 4095: 2.4, 2730: 1.8, 2047: 1.5, 2048: 1.5004})
+    with pytest.raises(ValueError):
+        jump_steps({0: 2.4, 4095: 0.6, 2730: 1.8, 2731: 1.8, 2047: 1.5, 2048: 1.5})
