@@ -9,7 +9,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches.converge import CONFIG, commit, figures
+from benches.converge import CONFIG, commit
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -47,17 +47,30 @@ def sample_figures(out, bench, corner):
     return samples
 
 
-def report(bench, corner, command, text, wall, samples=None):
-    lines = [f"# {bench} at {corner}", "", f"Made by `{command}` (make {bench}) on {commit()}, "
+def bench_figures(out, bench, corner):
+    """name = value lines that the bench printed in its own log, in order."""
+    log = Path(out) / "spec" / bench / corner / "command.log"
+    values = {}
+    if log.exists():
+        for line in log.read_text(errors="replace").splitlines():
+            match = re.fullmatch(r"(\w+) = (-?[0-9.]+(?:e[-+]?[0-9]+)?)", line.strip())
+            if match:
+                values[match.group(1)] = float(match.group(2))
+    return values
+
+
+def report(bench, corner, command, text, wall, values, samples=None, made_on=None):
+    lines = [f"# {bench} at {corner}", "", f"Made by `{command}` (make {bench}) on {made_on or commit()}, "
              f"{time.strftime('%Y-%m-%d')}. Schematic, controller run in Icarus and played into the transistors. "
              f"Wall time {wall / 60:.0f} min.", "", PURPOSE.get(bench, ""), ""]
-    try:
-        values = figures(text, bench, corner)
-    except ValueError as error:
-        lines += [f"The run gave no figures ({error}). Its output:", "", "```", text.strip(), "```"]
+    if not values:
+        lines += ["The run gave no figures. Its output:", "", "```", text.strip(), "```"]
         return "\n".join(lines) + "\n", False
     lines += ["| figure | value |", "|---|---|"]
     lines += [f"| {name} | {value:g} |" for name, value in values.items()]
+    rows = [line for line in text.splitlines() if line.startswith("row ")]
+    if rows:
+        lines += ["", "Rows as signoff sim judged them at this corner:", ""] + [f"- {row}" for row in rows]
     ok = True
     if samples is not None:
         names = [name for name in values if name.startswith("error_") or name == "max_error_lsb"]
@@ -78,6 +91,8 @@ def main(argv):
         print("usage: record.py BENCH CORNER [CORNER ...] [-- SIGNOFF_SIM_OPTIONS]", file=sys.stderr)
         return 2
     bench = argv[1]
+    # the commit is read before the runs, which take most of an hour
+    made_on = commit()
     corners, extra = argv[2:], []
     if "--" in corners:
         split = corners.index("--")
@@ -89,7 +104,7 @@ def main(argv):
     status = 0
     for corner, (command, text, wall, out) in zip(corners, results):
         samples = sample_figures(out, bench, corner) if "--samples" in extra else None
-        record, ok = report(bench, corner, command, text, wall, samples)
+        record, ok = report(bench, corner, command, text, wall, bench_figures(out, bench, corner), samples, made_on)
         suffix = "_" + "_".join(option.lstrip("-") for option in extra) if extra else ""
         (runs / f"{bench}_{corner}{suffix}.md").write_text(record)
         print(record)

@@ -30,9 +30,10 @@ finding whose run is not built yet says so and stands in ``signoff/pending``.
      - serious
      - Every enable passes a latch in the drivers that is transparent only in the opposite phase.
        The phi1 enables are launched by falling-edge registers (see R9).
-     - ``gates``, the whole circuit through codes 2047 and 2048 at ff_cold: gate drives outside
-       their phase window, overlapping charging gates of one DAC, and a charging gate that opens
-       before S*.
+     - The gate check of ``fivecode``, the whole circuit through the five codes at every corner
+       and judged at ff_cold: gate drives outside their phase window, overlapping charging gates of
+       one DAC, and a charging gate that opens before S*. It replaced a separate run of codes 2047
+       and 2048 at ff_cold, which gave the same figures.
    * - R3
      - Cf reset onto the live summing node brings the previous output's plate charge into DAC1's
        charge, so every output remembers the one before it.
@@ -83,7 +84,7 @@ finding whose run is not built yet says so and stands in ``signoff/pending``.
      - serious
      - The phi1 enables are launched by falling-edge registers in the middle of the previous cycle,
        about half a cycle away from the closing edge of their latch on either side.
-     - ``gates`` (a wrong or missing pulse counts in ``pulse_errors``) and ``ctrl``.
+     - The gate check of ``fivecode`` (a wrong or missing pulse counts in ``pulse_errors``) and ``ctrl``.
    * - R10
      - If Cf left the summing node only under phi1, the preset would move the floating node by an
        amount set by the previous output, and the five-code run, each code from reset, would not
@@ -109,8 +110,10 @@ finding whose run is not built yet says so and stands in ``signoff/pending``.
      - The phases rest in phi2 between frames, S* is closed from the rising clk edge in every
        cycle without a flip, and the ground gates are 0.5 um wide, so S* holds the bottom plate
        at the clear (finding G1 below).
-     - ``plate_min_v`` of ``fivecode`` (-0.20 V at tt, -0.24 V at worst). The move of each held
-       vout is not yet printed by ``fivecode`` (``hold_move`` in ``signoff/pending``).
+     - ``plate_min_v`` of ``fivecode`` (-0.20 V at tt, -0.24 V at worst) and ``hold_move``, the
+       largest move of each held vout until the next h1. The move is now a glitch of 0.1 to 0.3 LSB
+       where the h1 enables reach their drivers (see the design notes, hold glitch), a miss that
+       stands in ``signoff/pending``.
    * - R13
      - 2730 (1365 + 1365) and 2731 (0 + 2731), converted by the first whole circuit at tt (commit
        efac1f3), sit at -0.61 and +0.28 LSB on the end-point line, so the step between them is 1.89 LSB (DNL 0.89). The
@@ -147,8 +150,7 @@ stages, the inverting output cells and the narrower ground gates.
      - serious
      - Ground gates narrowed to 0.5 um, about 2.3 kohm. The bottom plate then stays above -0.18 V
        at every corner.
-     - The plate extremes of ``fivecode``. The held-output move itself is not printed yet, as
-       for R12.
+     - The plate extremes and ``hold_move`` of ``fivecode``, as for R12.
    * - G2
      - In bit 10 of 2047 (1023 + 1024) DAC1 grounds a capacitor that holds 1.798 V, with S*
        closed. The bottom plate reaches -0.34 V at tt, past the -0.3 V limit of the plates.
@@ -164,8 +166,8 @@ stages, the inverting output cells and the narrower ground gates.
        delays start from a falling side. phi1e keeps the slow side (5.4 ns lead at ff_cold in
        the gates run), because the h1 and h3 flips settle until it falls: with phi1e on the fast side
        the flip error at ss_cold grew from 0.18 to 0.23 LSB.
-     - ``gates`` at ff_cold (``early_min_ns``). The ff, 85 C, 3.0 V case is one of the crossings,
-       not run yet.
+     - The gate check of ``fivecode`` at ff_cold (``early_min_ns``). The ff, 85 C, 3.0 V case is one
+       of the crossings, not run yet.
    * - H2
      - With the line nand driving phi1b directly, phi1 rose 0.3 to 1.0 ns after ready1, while pre
        fell through a 0.6 um nmos, so the preset overlapped phi1 by 0.66 to 0.76 ns and vout was
@@ -173,7 +175,7 @@ stages, the inverting output cells and the narrower ground gates.
      - minor
      - The phase drivers are back to one nand and a driver, the complement is driven from its
        phase, and the nor3's ready1 nmos is 4 um wide.
-     - Not covered: ``gates`` judges pre_out against pre, not against phi1.
+     - Not covered: the gate check judges pre_out against pre, not against phi1.
    * - H3
      - The charge floor of 1e-12 C was argued to leave the capacitors untouched. A 0.75 pF unit
        holds less than 1 pC below 1.33 V, so the floor loosens their tolerance too.

@@ -103,9 +103,9 @@ is extracted from a layout yet.
 | summing node, lowest and highest (V) | -0.20, 1.49 | -0.13, 1.48 | -0.24, 1.49 | -0.24, 1.50 | -0.3, vdda + 0.3 | schematic, `fivecode` |
 | capacitor plates, lowest and highest (V) | -0.20, 2.54 | -0.16, 2.53 | -0.24, 2.53 | -0.24, 2.56 | -0.3, vdda + 0.3 | schematic, `fivecode` |
 | five-code run, CPU s | 2,968 | 2,859 | 3,062 | 3,019 | 1,200 in the plan | schematic, `fivecode` |
-| gate drives outside their window, overlaps, order, pulse errors | | | | 0, 0, 0, 0 | 0 | schematic, `gates` |
-| shortest phase gap, shortest early edge (ns) | | | | 16.1, 5.4 | 10, 5 | schematic, `gates` |
-| slowest level shifter (ns) | | | | 2.9 | 20 | schematic, `gates` |
+| gate drives outside their window, overlaps, order, pulse errors | | | | 0, 0, 0, 0 | 0 | schematic, `fivecode` |
+| shortest phase gap, shortest early edge (ns) | | | | 16.1, 5.4 | 10, 5 | schematic, `fivecode` |
+| slowest level shifter (ns) | | | | 2.9 | 20 | schematic, `fivecode` |
 | h1/h3 settling error at the phi1e edge (LSB) | | | 0.182 | | 0.2 | schematic, `flip` |
 | vref current with one supply absent (uA), start after the later supply (us) | 0, 0 | | | | 1, 10 | schematic, `powerup` |
 | OTA phase margin, lowest configuration (deg) | 65.5 | 64.3 | 65.8 | 65.5 | 55 | schematic, `loop` |
@@ -138,12 +138,18 @@ The tests, which CI runs from `.ci/run`:
 
     make check
 
-`make check` builds the co-simulated controller, runs the Python tests and then `signoff run
+`make check` builds the controller for Icarus, runs the Python tests and then `signoff run
 signoff/athel.toml`, and prints `signoff/pending`. The project needs the `signoff` command (the
 project's sign-off tool), ngspice with its Icarus co-simulation library, Icarus Verilog and the
 IHP SG13G2 PDK under `PDK_ROOT`. The last line of `signoff run` is its verdict, and only `SIGNOFF
 PASS` is signed off. `SIGNOFF OPEN` means that every item that failed is listed in
 `signoff/pending` with its reason.
+
+The controller takes no input from the analog part, so each whole-circuit bench runs it first,
+alone in ngspice through d_cosim on the bench's own inputs, and plays its outputs into the
+transistor deck as piecewise-linear sources with the output bridge's edges. The transistor deck
+then has no event nodes, which saves a third of the run time and gives the same figures as the
+co-simulation (see the design notes).
 
 The project must sit in a path without capital letters, because ngspice lowers the text of its decks,
 the path of the co-simulated controller included. The whole-circuit benches stop with an error
@@ -151,5 +157,8 @@ otherwise.
 
 Other targets: `make budget` prints the error budget, `make converge` reruns the five codes at tt
 and the flip at ss_cold with half the step cap and a third of reltol and records how far each
-figure moves under `runs/`, and `make memory` converts words back to
-back without reset and records the result under `runs/`.
+figure moves, `make memory` converts words back to back without reset, `make splitjump` converts
+2730, 2731, 2047 and 2048 with the end points at tt and ss_hot, `make excursion` converts 0 then
+4095, 0 then 2731 and 0 then 3413 at ss_hot and ff_cold, and `make mismatch` converts the five
+codes at tt with the kit's mismatch models on for three samples. Each records its result under
+`runs/`.
