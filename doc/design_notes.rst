@@ -40,8 +40,21 @@ OTA gain
 
 The folded cascode reaches 64 to 79 dB over 0.6 to 2.4 V against the 85 dB of the error budget.
 The folding node sits near 0.3 V, below an nmos threshold, so a plain booster on the nmos cascodes
-has no headroom, and a folded booster fast enough for the 25 MHz hold loop costs tens of uA. This
-stays open.
+has no headroom.
+
+A gain-boosted form (branch ota) boosts both output cascodes: the nmos booster is a pmos pair with
+its bulk on vdda, which gives it the headroom, and the pmos booster is common-gate, with its
+sensing devices' sources on dr and dl. Above about 1.6 V of drain-source voltage the output nmos
+cascode's impact-ionization current grows with vout and caps the gain near 83 dB at 2.4 V, so a
+second nmos is stacked above it. The loop bench gives 95 to 116 dB at every corner and a phase
+margin of 59.6 to 62.4 degrees, for 29 uA more at tt. In the first form the stack's gate sat on an
+rc copy of vbp (0.5 us), which every output step kicked. On the whole circuit (scratch runs of
+the five-code bench at the four corners) the five codes improved at tt and ff_cold (0.43 and
+0.53 LSB) and the h3 flip at ss_cold (0.137 LSB), but the held output after 4095 drifted by 0.68
+LSB at tt and 1.0 LSB at ff_cold, and the noise estimate rose to 127 to 129 uV. The second form
+(commit 420080c on the branch) takes the stack's gate from a local pmos diode, which recovers in
+nanoseconds, and the block decks show no tail above 1.5 uV from 1 us to 10 us after a step. It has
+not been run on the whole circuit yet, so neither form is merged.
 
 Loop and noise decks without a DC path
 --------------------------------------
@@ -382,6 +395,22 @@ to 50 mV. The off switches pass this to the floating Cs plates (1.7 mV) and to t
 (0.5 mV). Driving cf_outb from cf_out through an inverter changed nothing (0.32 LSB). The row
 ``hold_move`` (0.1 LSB) is missed. Balancing the enable coupling in the drivers is the next
 remedy; it is not built.
+
+Five codes at ss_hot
+--------------------
+
+At ss_hot the five codes miss by 3.47 LSB (1365 at +3.47, 2048 at +1.29, 2047 at +1.72), because
+code 4095 comes out low. Scratch runs of the first two frames (codes 0 and 4095) at tt and ss_hot
+show where. DAC2 ends the conversion of 4095 at 1.80029 V above its value for code 0 at ss_hot
+against 1.80044 V at tt, so the DAC is not the cause. After the h3 flip vout has risen by 0.76 mV
+more than that at tt but by only 0.16 mV at ss_hot, and the h4 transfer loses another 0.56 mV more
+at ss_hot than at tt, so 4095 ends 1.19 mV (2.7 LSB) short. The summing node moves by about the
+same amount at both corners (-0.24 and -0.28 mV between codes 0 and 4095).
+
+Three changes were tried on the whole circuit. A gain-boosted OTA (95 dB or more at every corner,
+branch ota) gave 3.46 LSB, a half-size S1 gave 3.48 LSB, and the flip bench at ss_hot gives an h3
+settling error of -0.34 LSB with the present OTA (-0.20 LSB with the boosted one), too little to
+explain the loss. The cause is not found yet.
 
 Complement lines ahead of their phases
 --------------------------------------

@@ -22,8 +22,10 @@ finding whose run is not built yet says so and stands in ``signoff/pending``.
      - vout and the left plate of Cs are preset to vref in the gap before h1 and h3, x1 is the
        smaller member of the split, and Cs and Cf couple equal and opposite steps in h2.
      - ``fivecode`` reports the lowest and highest voltage of the summing node and of every
-       capacitor plate (``sum_min_v``, ``plate_min_v`` and their maxima). The transient of
-       0, 2731 and 3413 at ss_hot and ff_cold is not built yet.
+       capacitor plate (``sum_min_v``, ``plate_min_v`` and their maxima). ``make excursion``
+       converts 0 then 4095, 0 then 2731 and 0 then 3413 frame after frame (commit b5a305f,
+       runs/excursion_*.md): every plate stays within -0.16 to 2.53 V at ss_hot and -0.24 to
+       2.56 V at ff_cold, and the summing node within -0.13 to 1.48 V and -0.24 to 1.50 V.
    * - R2
      - With registers on one clock edge the next step's enable reaches a switch while its own phase
        is still active, so at code 2048 a vref and a vss gate of one DAC overlap.
@@ -57,8 +59,9 @@ finding whose run is not built yet says so and stands in ``signoff/pending``.
        output range bows the INL by 0.66 to 0.77 LSB.
      - serious
      - Gain of at least 85 dB from 0.6 to 2.4 V at 3.0 V at every corner, and V1 at most 0.9 V.
-     - ``loop`` prints the OTA's open-loop gain at 0.6, 1.5 and 2.4 V. The model with the gain
-       curve and the transistor runs at 2730/2731 and 2047/2048 at ss_hot are not built yet.
+     - ``loop`` prints the OTA's open-loop gain at 0.6, 1.5 and 2.4 V. ``make splitjump`` records
+       2730/2731 and 2047/2048 at tt and ss_hot (see R13). The model with the gain curve is not
+       built yet.
    * - R6
      - The noise lines of the plan were mis-stated (OTA noise factor and the DAC term).
      - minor
@@ -120,9 +123,11 @@ finding whose run is not built yet says so and stands in ``signoff/pending``.
        error follows V1 at about -1.4 LSB per volt, the finite-gain loss of the h2 transfer that
        falls on V1 alone.
      - serious
-     - None built yet. The gain of the OTA (R5) or a transfer that gives V1 and V2 the same
-       losses are the candidates.
-     - Not built yet (``split_jump_runs`` in ``signoff/pending``).
+     - None built. With the rebuilt logic the steps at tt are within 0.1 LSB of one LSB with the
+       64 to 79 dB OTA. A gain-boosted OTA is on the branch ota (see the design notes, OTA gain).
+     - ``make splitjump`` (commit b5a305f, runs/splitjump_*.md): steps of 1.09 LSB (2730 to
+       2731) and 0.93 LSB (2047 to 2048) at tt, -0.20 and 0.50 LSB at ss_hot, a miss that follows
+       the ss_hot bend of the five codes (``split_jump_runs`` in ``signoff/pending``).
 
 Review of the rebuilt logic and drivers
 ---------------------------------------
