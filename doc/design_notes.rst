@@ -356,8 +356,10 @@ Newton iterations allowed (itl4) as well. The fourth fell 9.7 ns after a rising 
 ss_cold with trapezoidal steps and trtol 7 stopped 36 ns after a falling edge (6.79 us). trtol 2
 and 3 were run on the stretch only, not over full runs at every corner, so trtol stays at 1.
 Full five-code runs with the played controller (gear, trtol 1, 2 ns cap) gave the same five-code
-errors as the co-simulated ones and took 1,807 to 1,941 CPU s over the four corners (1,907 s at
-tt), against 2,859 to 3,062 s co-simulated.
+errors as the co-simulated ones and took 1,807 to 1,941 CPU s over the four corners in scratch
+runs (1,907 s at tt), against 2,859 to 3,062 s co-simulated. In the sign-off run of ``.ci/run`` at
+commit 463a3aa they took 1,576 to 1,681 CPU s (1,628 s at tt, against the plan's 1,200 s), and the
+whole sign-off run 7,352 CPU s (123 minutes) against 14,544 s at commit 8b03b2c.
 
 The gate windows are now judged on the five-code run itself, which writes the probed nodes to a
 table (the separate gates run of codes 2047 and 2048 at ff_cold took 1,203 CPU s). Its figures at

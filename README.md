@@ -90,22 +90,23 @@ falling clk edge, ahead of phi1. In a flip cycle it follows phi2 alone.
 
 Every figure below is from the schematic (transistors with estimated wire loads and junction
 areas) unless it says model, and was printed by the full `signoff run signoff/athel.toml` of
-`.ci/run` on a clean clone of commit 8b03b2c (eight cores, one thread for each simulation). Nothing
+`.ci/run` on a clean clone of commit 463a3aa (eight cores, one thread for each simulation). Nothing
 is extracted from a layout yet.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit | Source |
 |---|---|---|---|---|---|---|
-| five-code error, end-point line (LSB) | 0.58 | 3.45 | 1.00 | 0.67 | 1 | schematic, `fivecode` |
-| errors of 1365, 2048, 2047 (LSB) | 0.58, 0.06, 0.12 | 3.45, 1.29, 1.72 | 1.00, 0.76, 0.80 | 0.67, 0.06, 0.17 | | schematic, `fivecode` |
+| five-code error, end-point line (LSB) | 0.58 | 3.47 | 0.98 | 0.67 | 1 | schematic, `fivecode` |
+| errors of 1365, 2048, 2047 (LSB) | 0.58, 0.06, 0.12 | 3.47, 1.29, 1.72 | 0.98, 0.74, 0.78 | 0.67, 0.06, 0.18 | | schematic, `fivecode` |
 | offset at code 0 (LSB), gain error (%) | 22.7, 0.05 | 20.7, -0.03 | 19.7, 0.00 | 25.5, 0.06 | | schematic, `fivecode` |
 | supply current, vdda + vddd (mA) | 0.384 | 0.381 | 0.297 | 0.406 | 0.45 at tt | schematic, `fivecode` |
 | vref and vcm currents (uA) | 2.0, -0.9 | 2.1, -0.9 | 2.1, -0.9 | 1.9, -0.8 | | schematic, `fivecode` |
-| summing node, lowest and highest (V) | -0.20, 1.49 | -0.13, 1.48 | -0.24, 1.49 | -0.24, 1.50 | -0.3, vdda + 0.3 | schematic, `fivecode` |
+| summing node, lowest and highest (V) | -0.20, 1.49 | -0.13, 1.48 | -0.24, 1.49 | -0.24, 1.50 | | schematic, `fivecode` |
 | capacitor plates, lowest and highest (V) | -0.20, 2.54 | -0.16, 2.53 | -0.24, 2.53 | -0.24, 2.56 | -0.3, vdda + 0.3 | schematic, `fivecode` |
-| five-code run, CPU s | 2,968 | 2,859 | 3,062 | 3,019 | 1,200 in the plan | schematic, `fivecode` |
-| gate drives outside their window, overlaps, order, pulse errors | | | | 0, 0, 0, 0 | 0 | schematic, `fivecode` |
-| shortest phase gap, shortest early edge (ns) | | | | 16.1, 5.4 | 10, 5 | schematic, `fivecode` |
-| slowest level shifter (ns) | | | | 2.9 | 20 | schematic, `fivecode` |
+| largest move of a held vout until the next h1 (LSB) | 0.20 | 0.11 | 0.11 | 0.32 | 0.1 | schematic, `fivecode` |
+| five-code run, CPU s | 1,628 | 1,576 | 1,681 | 1,640 | 1,200 in the plan | schematic, `fivecode` |
+| gate drives outside their window, overlaps, order, pulse errors | 0, 0, 0, 0 | 0, 0, 0, 0 | 0, 0, 0, 0 | 0, 0, 0, 0 | 0 at ff_cold | schematic, `fivecode` |
+| shortest phase gap, shortest early edge (ns) | 19.7, 6.7 | 23.4, 8.0 | 23.9, 8.1 | 16.1, 5.4 | 10, 5 at ff_cold | schematic, `fivecode` |
+| slowest level shifter (ns) | 4.5 | 8.1 | 6.1 | 2.9 | 20 at ff_cold | schematic, `fivecode` |
 | h1/h3 settling error at the phi1e edge (LSB) | | | 0.182 | | 0.2 | schematic, `flip` |
 | vref current with one supply absent (uA), start after the later supply (us) | 0, 0 | | | | 1, 10 | schematic, `powerup` |
 | OTA phase margin, lowest configuration (deg) | 65.5 | 64.3 | 65.8 | 65.5 | 55 | schematic, `loop` |
@@ -116,16 +117,18 @@ is extracted from a layout yet.
 | controller outputs unknown after reset | 0 | | | | 0 | Icarus, `ctrl` |
 | residual epsilon squared at epsilon 0.0025, 4096 codes (LSB) | 0.023 | | | | | model, `make budget` |
 
-Rerun with half the step cap and a third of reltol (`make converge`, runs/converge_fivecode_tt.md),
-no five-code error at tt moves by more than 0.017 LSB, but the flip error at ss_cold moves from
-0.182 to 0.205 LSB, past its 0.2 LSB row (runs/converge_flip_ss_cold.md). The whole sign-off run
-took 3,449 s of wall time and 14,544 CPU s, against the 200 CPU minutes (12,000 s) that would let it
-end within 100 minutes on two cores. The plain switching sequence (every t at +1, same skew, from
-the model) gives 2.27 LSB at 1365 and 5.11 LSB at 2047. At ss_hot the five codes bend as the OTA
-drives vout toward 2.4 V on a 3.0 V supply, and ss_cold sits at the limit. Words converted back to
-back without reset (`make memory`, runs/memory_tt.md) differ from their refresh frames by up to 0.38
-LSB against 0.1 LSB. The noise estimate misses its limit by about 4 uV, and the OTA's gain is below
-the 85 dB of the error budget. Every open item is listed in `signoff/pending` with its reason.
+The whole sign-off run took 1,729 s of wall time and 7,352 CPU s (123 CPU minutes) on eight cores,
+within the 200 CPU minutes that let it end within 100 minutes on two. Records made outside CI, each
+under `runs/` with the commit that made it: the split-jump steps (`make splitjump`, commit b5a305f)
+are 1.09 and 0.93 LSB at tt and -0.20 and 0.50 LSB at ss_hot, against 1 ± 0.3 LSB; the full-scale
+steps (`make excursion`, same commit) keep every plate within -0.16 to 2.53 V at ss_hot and -0.24
+to 2.56 V at ff_cold; with half the step cap and a third of reltol (`make converge`, commit
+5c15e1d) no five-code error at tt moves by more than 0.017 LSB, but the flip error at ss_cold moves
+from 0.182 to 0.205 LSB, past its row; words converted back to back without reset (`make memory`,
+commit f7e7c59) differ from their refresh frames by up to 0.38 LSB against 0.1 LSB. At ss_hot code
+4095 comes out about 1.2 mV short in the h3 flip and the h4 transfer, for a cause not found yet.
+The held output dips for about 10 ns where the h1 enables reach their drivers at the end of the
+next conversion. Every open item is listed in `signoff/pending` with its reason.
 
 ## Use
 
