@@ -5,7 +5,7 @@ CORNER ?= tt
 VVP := build/ctrl/athel_ctrl_cosim.vvp
 RTL := rtl/athel_ctrl.sv rtl/athel_ctrl_cosim.sv
 
-.PHONY: all test check fivecode memory converge splitjump excursion mismatch budget signoff pending clean
+.PHONY: all test check fivecode memory converge splitjump excursion mismatch crossings budget signoff pending clean
 
 all: $(VVP)
 
@@ -41,6 +41,11 @@ excursion: all
 
 mismatch: all
 	$(PYTHON) benches/record.py fivecode tt -- --samples 3 --seed 1
+
+crossings: all
+	status=0; for bench in loop startup noise flip powerup; do \
+	  $(PYTHON) benches/record.py --config benches/crossings.toml $$bench ff_hot_low ss_bcs ff_wcs || status=1; \
+	done; exit $$status
 
 budget:
 	$(PYTHON) -m model.budget

@@ -20,12 +20,17 @@ PURPOSE = {
     "excursion": ("0 then 4095, 0 then 2731 and 0 then 3413, frame after frame, each pair after a reset. "
                   "Every plate must stay within -0.3 V and vdda + 0.3 V."),
     "fivecode": "The five codes each from reset.",
+    "loop": "A crossing corner of benches/crossings.toml (see the design review, crossings).",
+    "startup": "A crossing corner of benches/crossings.toml.",
+    "noise": "A crossing corner of benches/crossings.toml.",
+    "flip": "A crossing corner of benches/crossings.toml.",
+    "powerup": "A crossing corner of benches/crossings.toml.",
 }
 
 
-def simulate(bench, corner, extra):
+def simulate(bench, corner, extra, config=CONFIG):
     out = ROOT / "build" / "record" / f"{bench}_{corner}{'_' + '_'.join(option.lstrip('-') for option in extra) if extra else ''}"
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(out)] + list(extra)
+    command = ["signoff", "sim", config, bench, "--corner", corner, "--out", str(out)] + list(extra)
     started = time.time()
     # signoff sim also exits non-zero when a row is missed, so the figures line decides
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
@@ -49,7 +54,9 @@ def sample_figures(out, bench, corner):
 
 def bench_figures(out, bench, corner):
     """name = value lines that the bench printed in its own log, in order."""
-    log = Path(out) / "spec" / bench / corner / "command.log"
+    folder = Path(out) / "spec" / bench / corner
+    # a command bench logs to command.log, a deck to run.log
+    log = folder / "command.log" if (folder / "command.log").exists() else folder / "run.log"
     values = {}
     if log.exists():
         for line in log.read_text(errors="replace").splitlines():
@@ -90,6 +97,9 @@ def main(argv):
     if len(argv) < 3:
         print("usage: record.py BENCH CORNER [CORNER ...] [-- SIGNOFF_SIM_OPTIONS]", file=sys.stderr)
         return 2
+    config = CONFIG
+    if argv[1] == "--config":
+        config, argv = argv[2], argv[:1] + argv[3:]
     bench = argv[1]
     # the commit is read before the runs, which take most of an hour
     made_on = commit()
@@ -98,7 +108,7 @@ def main(argv):
         split = corners.index("--")
         corners, extra = corners[:split], corners[split + 1:]
     with ThreadPoolExecutor(len(corners)) as pool:
-        results = list(pool.map(lambda corner: simulate(bench, corner, extra), corners))
+        results = list(pool.map(lambda corner: simulate(bench, corner, extra, config), corners))
     runs = ROOT / "runs"
     runs.mkdir(exist_ok=True)
     status = 0
