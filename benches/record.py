@@ -12,6 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches.converge import CONFIG, commit
 
 ROOT = Path(__file__).resolve().parent.parent
+WHOLE_CIRCUIT = {"fivecode", "splitjump", "excursion", "flip", "powerup", "memory"}
 
 # what each record is for, and its bound where the plan gives one
 PURPOSE = {
@@ -66,10 +67,11 @@ def bench_figures(out, bench, corner):
     return values
 
 
-def report(bench, corner, command, text, wall, values, samples=None, made_on=None):
-    lines = [f"# {bench} at {corner}", "", f"Made by `{command}` (make {bench}) on {made_on or commit()}, "
-             f"{time.strftime('%Y-%m-%d')}. Schematic, controller run in Icarus and played into the transistors. "
-             f"Wall time {wall / 60:.0f} min.", "", PURPOSE.get(bench, ""), ""]
+def report(bench, corner, command, text, wall, values, samples=None, made_on=None, target=None):
+    source = ("Schematic, controller run in Icarus and played into the transistors."
+              if bench in WHOLE_CIRCUIT else "Schematic.")
+    lines = [f"# {bench} at {corner}", "", f"Made by `{command}` (make {target or bench}) on {made_on or commit()}, "
+             f"{time.strftime('%Y-%m-%d')}. {source} Wall time {wall / 60:.0f} min.", "", PURPOSE.get(bench, ""), ""]
     if not values:
         lines += ["The run gave no figures. Its output:", "", "```", text.strip(), "```"]
         return "\n".join(lines) + "\n", False
@@ -114,7 +116,9 @@ def main(argv):
     status = 0
     for corner, (command, text, wall, out) in zip(corners, results):
         samples = sample_figures(out, bench, corner) if "--samples" in extra else None
-        record, ok = report(bench, corner, command, text, wall, bench_figures(out, bench, corner), samples, made_on)
+        target = "crossings" if config != CONFIG else "mismatch" if "--samples" in extra else bench
+        record, ok = report(bench, corner, command, text, wall, bench_figures(out, bench, corner), samples, made_on,
+                            target)
         suffix = "_" + "_".join(option.lstrip("-") for option in extra) if extra else ""
         (runs / f"{bench}_{corner}{suffix}.md").write_text(record)
         print(record)

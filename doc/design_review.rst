@@ -171,8 +171,8 @@ stages, the inverting output cells and the narrower ground gates.
        delays start from a falling side. phi1e keeps the slow side (5.4 ns lead at ff_cold in
        the gates run), because the h1 and h3 flips settle until it falls: with phi1e on the fast side
        the flip error at ss_cold grew from 0.18 to 0.23 LSB.
-     - The gate check of ``fivecode`` at ff_cold (``early_min_ns``). The ff, 85 C, 3.0 V case is one
-       of the crossings, not run yet.
+     - The gate check of ``fivecode`` at ff_cold (``early_min_ns``). At the ff, 85 C, 3.0 V crossing
+       only the flip was run (``make crossings``, 0.023 LSB), not the gate check.
    * - H2
      - With the line nand driving phi1b directly, phi1 rose 0.3 to 1.0 ns after ready1, while pre
        fell through a 0.6 um nmos, so the preset overlapped phi1 by 0.66 to 0.76 ns and vout was

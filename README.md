@@ -125,7 +125,11 @@ steps (`make excursion`, same commit) keep every plate within -0.16 to 2.53 V at
 to 2.56 V at ff_cold; with half the step cap and a third of reltol (`make converge`, commit
 5c15e1d) no five-code error at tt moves by more than 0.017 LSB, but the flip error at ss_cold moves
 from 0.182 to 0.205 LSB, past its row; words converted back to back without reset (`make memory`,
-commit f7e7c59) differ from their refresh frames by up to 0.38 LSB against 0.1 LSB. At ss_hot code
+commit f7e7c59) differ from their refresh frames by up to 0.38 LSB against 0.1 LSB; with the kit's
+mismatch models on (`make mismatch`, commit 69fa383, three samples) the five codes at tt miss the
+end-point line by 0.558 to 0.584 LSB; and at the crossings (`make crossings`, commit 2faebf0) every
+block works, with a phase margin of 63.6 to 66.3 degrees, a flip error of 0.02 to 0.11 LSB and a
+noise estimate of 125.7 uV at ff, 3.0 V, 85 C. At ss_hot code
 4095 comes out about 1.2 mV short in the h3 flip and the h4 transfer, for a cause not found yet.
 The held output dips for about 10 ns where the h1 enables reach their drivers at the end of the
 next conversion. Every open item is listed in `signoff/pending` with its reason.
