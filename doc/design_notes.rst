@@ -53,8 +53,11 @@ the five-code bench at the four corners) the five codes improved at tt and ff_co
 0.53 LSB) and the h3 flip at ss_cold (0.137 LSB), but the held output after 4095 drifted by 0.68
 LSB at tt and 1.0 LSB at ff_cold, and the noise estimate rose to 127 to 129 uV. The second form
 (commit 420080c on the branch) takes the stack's gate from a local pmos diode, which recovers in
-nanoseconds, and the block decks show no tail above 1.5 uV from 1 us to 10 us after a step. It has
-not been run on the whole circuit yet, so neither form is merged.
+nanoseconds, and the block decks show no tail above 1.5 uV from 1 us to 10 us after a step. On the
+whole circuit (scratch runs of the five-code bench at the four corners) it gives 0.42, 3.35, 0.89
+and 0.44 LSB at tt, ss_hot, ss_cold and ff_cold (0.58, 3.47, 0.98 and 0.67 before) with the same
+hold moves as the unboosted OTA, for 35 uA more at tt. This form is the OTA now. Its noise
+estimate is 127 to 129 uV against 124 before, mostly through the phase margin it costs.
 
 Loop and noise decks without a DC path
 --------------------------------------
