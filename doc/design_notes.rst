@@ -56,8 +56,10 @@ LSB at tt and 1.0 LSB at ff_cold, and the noise estimate rose to 127 to 129 uV. 
 nanoseconds, and the block decks show no tail above 1.5 uV from 1 us to 10 us after a step. On the
 whole circuit (scratch runs of the five-code bench at the four corners) it gives 0.42, 3.35, 0.89
 and 0.44 LSB at tt, ss_hot, ss_cold and ff_cold (0.58, 3.47, 0.98 and 0.67 before) with the same
-hold moves as the unboosted OTA, for 35 uA more at tt. This form is the OTA now. Its noise
-estimate is 127 to 129 uV against 124 before, mostly through the phase margin it costs.
+hold moves as the unboosted OTA, for 35 uA more at tt. This form is the OTA now. In the sign-off
+run at commit 2093e1f it gives 0.42, 3.35, 0.89 and 0.44 LSB, the flip error at ss_cold fell from
+0.182 to 0.023 LSB, and the noise estimate rose to 126.8 to 128.5 uV, mostly through the phase
+margin it costs (60.2 to 63.2 degrees).
 
 Loop and noise decks without a DC path
 --------------------------------------
@@ -362,7 +364,8 @@ Full five-code runs with the played controller (gear, trtol 1, 2 ns cap) gave th
 errors as the co-simulated ones and took 1,807 to 1,941 CPU s over the four corners in scratch
 runs (1,907 s at tt), against 2,859 to 3,062 s co-simulated. In the sign-off run of ``.ci/run`` at
 commit 463a3aa they took 1,576 to 1,681 CPU s (1,628 s at tt, against the plan's 1,200 s), and the
-whole sign-off run 7,352 CPU s (123 minutes) against 14,544 s at commit 8b03b2c.
+whole sign-off run 7,352 CPU s (123 minutes) against 14,544 s at commit 8b03b2c. With the
+gain-boosted OTA (commit 2093e1f) they took 1,607 to 1,785 CPU s and the whole run 7,690 CPU s.
 
 The gate windows are now judged on the five-code run itself, which writes the probed nodes to a
 table (the separate gates run of codes 2047 and 2048 at ff_cold took 1,203 CPU s). Its figures at

@@ -59,9 +59,10 @@ finding whose run is not built yet says so and stands in ``signoff/pending``.
        output range bows the INL by 0.66 to 0.77 LSB.
      - serious
      - Gain of at least 85 dB from 0.6 to 2.4 V at 3.0 V at every corner, and V1 at most 0.9 V.
-     - ``loop`` prints the OTA's open-loop gain at 0.6, 1.5 and 2.4 V. ``make splitjump`` records
-       2730/2731 and 2047/2048 at tt and ss_hot (see R13). The model with the gain curve is not
-       built yet.
+     - ``loop`` prints the OTA's open-loop gain at 0.6, 1.5 and 2.4 V: with both output cascodes
+       gain-boosted (commit 2093e1f) the lowest is 95.3 to 114.5 dB over the corners. ``make
+       splitjump`` records 2730/2731 and 2047/2048 at tt and ss_hot (see R13), so far with the OTA
+       before its gain boosting. The model with the gain curve is not built yet.
    * - R6
      - The noise lines of the plan were mis-stated (OTA noise factor and the DAC term).
      - minor

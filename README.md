@@ -90,36 +90,36 @@ falling clk edge, ahead of phi1. In a flip cycle it follows phi2 alone.
 
 Every figure below is from the schematic (transistors with estimated wire loads and junction
 areas) unless it says model, and was printed by the full `signoff run signoff/athel.toml` of
-`.ci/run` on a clean clone of commit 463a3aa (eight cores, one thread for each simulation). Nothing
+`.ci/run` on a clean clone of commit 2093e1f (eight cores, one thread for each simulation). Nothing
 is extracted from a layout yet.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit | Source |
 |---|---|---|---|---|---|---|
-| five-code error, end-point line (LSB) | 0.58 | 3.47 | 0.98 | 0.67 | 1 | schematic, `fivecode` |
-| errors of 1365, 2048, 2047 (LSB) | 0.58, 0.06, 0.12 | 3.47, 1.29, 1.72 | 0.98, 0.74, 0.78 | 0.67, 0.06, 0.18 | | schematic, `fivecode` |
-| offset at code 0 (LSB), gain error (%) | 22.7, 0.05 | 20.7, -0.03 | 19.7, 0.00 | 25.5, 0.06 | | schematic, `fivecode` |
-| supply current, vdda + vddd (mA) | 0.384 | 0.381 | 0.297 | 0.406 | 0.45 at tt | schematic, `fivecode` |
+| five-code error, end-point line (LSB) | 0.42 | 3.35 | 0.89 | 0.44 | 1 | schematic, `fivecode` |
+| errors of 1365, 2048, 2047 (LSB) | 0.42, 0.31, 0.33 | 3.35, 1.59, 2.00 | 0.79, 0.87, 0.89 | 0.44, 0.27, 0.32 | | schematic, `fivecode` |
+| offset at code 0 (LSB), gain error (%) | 20.4, 0.10 | 18.7, 0.03 | 17.9, 0.05 | 22.5, 0.11 | | schematic, `fivecode` |
+| supply current, vdda + vddd (mA) | 0.419 | 0.416 | 0.324 | 0.442 | 0.45 at tt | schematic, `fivecode` |
 | vref and vcm currents (uA) | 2.0, -0.9 | 2.1, -0.9 | 2.1, -0.9 | 1.9, -0.8 | | schematic, `fivecode` |
-| summing node, lowest and highest (V) | -0.20, 1.49 | -0.13, 1.48 | -0.24, 1.49 | -0.24, 1.50 | | schematic, `fivecode` |
-| capacitor plates, lowest and highest (V) | -0.20, 2.54 | -0.16, 2.53 | -0.24, 2.53 | -0.24, 2.56 | -0.3, vdda + 0.3 | schematic, `fivecode` |
+| summing node, lowest and highest (V) | -0.21, 1.49 | -0.13, 1.48 | -0.24, 1.49 | -0.24, 1.50 | | schematic, `fivecode` |
+| capacitor plates, lowest and highest (V) | -0.21, 2.54 | -0.16, 2.53 | -0.24, 2.53 | -0.24, 2.55 | -0.3, vdda + 0.3 | schematic, `fivecode` |
 | largest move of a held vout until the next h1 (LSB) | 0.20 | 0.11 | 0.11 | 0.32 | 0.1 | schematic, `fivecode` |
-| five-code run, CPU s | 1,628 | 1,576 | 1,681 | 1,640 | 1,200 in the plan | schematic, `fivecode` |
+| five-code run, CPU s | 1,667 | 1,607 | 1,785 | 1,711 | 1,200 in the plan | schematic, `fivecode` |
 | gate drives outside their window, overlaps, order, pulse errors | 0, 0, 0, 0 | 0, 0, 0, 0 | 0, 0, 0, 0 | 0, 0, 0, 0 | 0 at ff_cold | schematic, `fivecode` |
 | shortest phase gap, shortest early edge (ns) | 19.7, 6.7 | 23.4, 8.0 | 23.9, 8.1 | 16.1, 5.4 | 10, 5 at ff_cold | schematic, `fivecode` |
 | slowest level shifter (ns) | 4.5 | 8.1 | 6.1 | 2.9 | 20 at ff_cold | schematic, `fivecode` |
-| h1/h3 settling error at the phi1e edge (LSB) | | | 0.182 | | 0.2 | schematic, `flip` |
+| h1/h3 settling error at the phi1e edge (LSB) | | | 0.023 | | 0.2 | schematic, `flip` |
 | vref current with one supply absent (uA), start after the later supply (us) | 0, 0 | | | | 1, 10 | schematic, `powerup` |
-| OTA phase margin, lowest configuration (deg) | 65.5 | 64.3 | 65.8 | 65.5 | 55 | schematic, `loop` |
-| OTA open-loop gain, lowest over 0.6 to 2.4 V (dB) | 70.0 | 63.8 | 73.1 | 71.4 | 85 in the budget | schematic, `loop` |
+| OTA phase margin, lowest configuration (deg) | 61.8 | 60.2 | 61.6 | 63.2 | 55 | schematic, `loop` |
+| OTA open-loop gain, lowest over 0.6 to 2.4 V (dB) | 114.1 | 111.8 | 114.5 | 95.3 | 85 in the budget | schematic, `loop` |
 | bias start-up after vdda at 90% (us) | 0 | 0 | 0 | 0 | 10 | schematic, `startup` |
-| output noise at 85 C (uV rms) | 123.7 | 124.4 | 124.4 | 124.3 | 120 | estimate from .noise, `noise` |
+| output noise at 85 C (uV rms) | 127.0 | 128.5 | 128.5 | 126.8 | 120 | estimate from .noise, `noise` |
 | controller mismatches, all 4096 codes | 0 | | | | 0 | Icarus, `ctrl` |
 | controller outputs unknown after reset | 0 | | | | 0 | Icarus, `ctrl` |
 | residual epsilon squared at epsilon 0.0025, 4096 codes (LSB) | 0.023 | | | | | model, `make budget` |
 
-The whole sign-off run took 1,729 s of wall time and 7,352 CPU s (123 CPU minutes) on eight cores,
+The whole sign-off run took 1,809 s of wall time and 7,690 CPU s (128 CPU minutes) on eight cores,
 within the 200 CPU minutes that let it end within 100 minutes on two. Records made outside CI, each
-under `runs/` with the commit that made it: the split-jump steps (`make splitjump`, commit b5a305f)
+under `runs/` with the commit that made it, all with the OTA before its gain boosting: the split-jump steps (`make splitjump`, commit b5a305f)
 are 1.09 and 0.93 LSB at tt and -0.20 and 0.50 LSB at ss_hot, against 1 ± 0.3 LSB; the full-scale
 steps (`make excursion`, same commit) keep every plate within -0.16 to 2.53 V at ss_hot and -0.24
 to 2.56 V at ff_cold; with half the step cap and a third of reltol (`make converge`, commit
