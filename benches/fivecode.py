@@ -95,7 +95,7 @@ def jump_steps(outputs, jumps=JUMPS):
     return {(low, high): (outputs[high] - outputs[low]) / step / (high - low) for low, high in jumps}
 
 
-def measures(count, windows, frames, spans, excursions=False):
+def measures(windows, frames, spans, excursions=False):
     """Measures by frame index; excursions adds each frame's own plate and summing-node extremes."""
     lines = []
     for index, (begin, end) in enumerate(windows):
@@ -139,7 +139,7 @@ def main(argv):
     words = words_of(codes)
     stimulus, windows, frames, stop = schedule(codes)
     spans = hold_spans(windows, frames, stop)
-    wanted = measures(len(words), windows, frames, spans, excursions=name == "excursion")
+    wanted = measures(windows, frames, spans, excursions=name == "excursion")
     probes = probe_names()
     text = deck(f"athel {name} conversion", stimulus, stop, wanted, header, netlist, probes=list(probes))
     text = text.replace(".endc", table_commands(WAVES, probes) + "\n.endc")

@@ -38,25 +38,9 @@ def simulate(bench, corner, extra, config=CONFIG):
     return " ".join(command[1:]), result.stdout + result.stderr, time.time() - started, out
 
 
-def sample_figures(out, bench, corner):
-    """Figures that each mismatch sample's run printed, as {sample: {name: value}}."""
-    samples = {}
-    for folder in sorted((Path(out) / "spec" / bench).glob(f"{corner}_sample_*")):
-        log = folder / "command.log"
-        values = {}
-        if log.exists():
-            for line in log.read_text(errors="replace").splitlines():
-                match = re.fullmatch(r"(\w+) = (-?[0-9.]+(?:e[-+]?[0-9]+)?)", line.strip())
-                if match:
-                    values[match.group(1)] = float(match.group(2))
-        samples[folder.name.rsplit("_", 1)[-1]] = values
-    return samples
-
-
-def bench_figures(out, bench, corner):
-    """name = value lines that the bench printed in its own log, in order."""
-    folder = Path(out) / "spec" / bench / corner
-    # a command bench logs to command.log, a deck to run.log
+def log_figures(folder):
+    """name = value lines that a bench printed in its log in folder; a deck logs to run.log."""
+    folder = Path(folder)
     log = folder / "command.log" if (folder / "command.log").exists() else folder / "run.log"
     values = {}
     if log.exists():
@@ -65,6 +49,17 @@ def bench_figures(out, bench, corner):
             if match:
                 values[match.group(1)] = float(match.group(2))
     return values
+
+
+def sample_figures(out, bench, corner):
+    """Figures that each mismatch sample's run printed, as {sample: {name: value}}."""
+    folders = sorted((Path(out) / "spec" / bench).glob(f"{corner}_sample_*"))
+    return {folder.name.rsplit("_", 1)[-1]: log_figures(folder) for folder in folders}
+
+
+def bench_figures(out, bench, corner):
+    """Figures that the bench printed at the nominal corner, in order."""
+    return log_figures(Path(out) / "spec" / bench / corner)
 
 
 def report(bench, corner, command, text, wall, values, samples=None, made_on=None, target=None):
