@@ -43,7 +43,7 @@ mismatch: all
 	$(PYTHON) benches/record.py fivecode tt -- --samples 3 --seed 1
 
 crossings: all
-	status=0; for bench in loop startup noise flip powerup; do \
+	status=0; for bench in loop startup noise flip powerup fivecode; do \
 	  $(PYTHON) benches/record.py --config benches/crossings.toml $$bench ff_hot_low ss_bcs ff_wcs || status=1; \
 	done; exit $$status
 
