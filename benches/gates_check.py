@@ -13,6 +13,8 @@ LAG_NS = 5.0
 SETTLE_NS = 400.0
 DELAY_LIMIT_NS = 200.0
 SKEW_LIMIT_NS = 20.0
+# a preset that ended longer ago than this belongs to no phi1 edge
+PRESET_SPAN_NS = 50.0
 FRAME_CYCLES = 20
 
 # the phase clock passes cycles 5 to 19 and the next frame's cycle 0
@@ -431,7 +433,23 @@ def analyze(columns, frames, table=frame_table):
                 if is_high(sstar, t_fall) or not opened:
                     order_violations += 1
 
-    return {
+    # the output preset must be off before the flip gates close on phi1
+    preset_leads = []
+    preset_off = {"pre_out": [b for _, b in drive_intervals["pre_out"]],
+                  "pre_outb": [t for t, d in edges_of("pre_outb") if d > 0]}
+    for t_rise in (t for t, d in phase_edges["phi1"] if d > 0):
+        if is_high(drive_intervals["pre_out"], t_rise) or not is_high(intervals_of("pre_outb"), t_rise):
+            order_violations += 1
+            continue
+        for ends in preset_off.values():
+            before = [t for t in ends if t <= t_rise]
+            if before and t_rise - before[-1] < PRESET_SPAN_NS:
+                preset_leads.append(t_rise - before[-1])
+    # a run without a preset converted nothing, which the pulse check counts as well
+    if not preset_leads:
+        order_violations += 1
+
+    figures = {
         "window_violations": window_violations,
         "overlap_violations": overlap_violations,
         "order_violations": order_violations,
@@ -444,6 +462,9 @@ def analyze(columns, frames, table=frame_table):
         "skew_max_ns": max(skews) if skews else SKEW_LIMIT_NS,
         "driver_ua": driver_ua,
     }
+    if preset_leads:
+        figures["preset_lead_min_ns"] = min(preset_leads)
+    return figures
 
 
 def format_figures(figures):

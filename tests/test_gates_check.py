@@ -83,7 +83,8 @@ class Bench:
             self.phi2_rise[k] = phi1_fall + self.gap(k)
             self.phi1[k] = (phi1_rise, phi1_fall)
             self.phi1e[k] = (phi1_rise, self.ck_fall[k])
-            self.pre[k] = (self.phi2_fall[k] + 0.5, phi1_rise - 0.5)
+            # the preset drives fall 1 ns ahead of phi1, after their 2 ns lag
+            self.pre[k] = (self.phi2_fall[k] + 0.5, phi1_rise - 3.0)
 
         # the phases rest in phi2 wherever the phase clock has no high half
         p1 = self.phi1
@@ -228,6 +229,7 @@ def test_correct_sequence_passes():
     assert result["ls_delay_max_ns"] == pytest.approx(4.0, abs=0.2)
     assert result["skew_max_ns"] == pytest.approx(0.0, abs=0.1)
     assert result["driver_ua"] == pytest.approx(20.0, rel=1e-3)
+    assert result["preset_lead_min_ns"] == pytest.approx(1.0, abs=0.1)
 
 
 def test_enables_follow_the_model():
@@ -505,3 +507,40 @@ def test_nmos_only_gate_needs_no_complement():
         if drive not in gates_check.COMPLEMENTED:
             del columns[drive + "b"]
     assert gates_check.analyze(columns, FRAMES, schedule)["window_violations"] == 0
+
+
+def preset_ends(bench, ends, complement_ends=None):
+    """pre_out of cycles 18 and 19 ending at the given times before phi1, its complement likewise."""
+    complement_ends = complement_ends or ends
+    highs = [(bench.pre[k][0] + LAG, bench.phi1[k][0] - end) for k, end in zip((18, 19), ends)]
+    lows = [(bench.pre[k][0] + LAG, bench.phi1[k][0] - end) for k, end in zip((18, 19), complement_ends)]
+    bench.set_drive("pre_out", highs, lows)
+
+
+def test_preset_still_on_at_phi1_is_caught():
+    bench = Bench()
+    preset_ends(bench, (-2.0, 1.0))
+    assert figures(bench)["order_violations"] == 1
+
+
+def test_preset_complement_late_is_caught():
+    bench = Bench()
+    preset_ends(bench, (1.0, 1.0), (1.0, -1.5))
+    assert figures(bench)["order_violations"] == 1
+
+
+@pytest.mark.parametrize("ends", [(0.6, 1.8), (1.8, 0.6)])
+def test_shortest_preset_lead_is_reported(ends):
+    bench = Bench()
+    preset_ends(bench, ends)
+    result = figures(bench)
+    assert result["order_violations"] == 0
+    assert result["preset_lead_min_ns"] == pytest.approx(0.6, abs=0.1)
+
+
+def test_run_without_a_preset_fails():
+    bench = Bench()
+    bench.set_drive("pre_out", [])
+    result = figures(bench)
+    assert result["order_violations"] == 1
+    assert "preset_lead_min_ns" not in result
