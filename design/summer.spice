@@ -29,13 +29,11 @@ xncsl csa cs_cml vcm vss sg13_hv_nmos w=2u l=0.45u
 xncss csb cs_sum sum vss sg13_hv_nmos w=2u l=0.45u
 
 * cf input plate to the summing node
-* the cf gates stay in the held output's loop, and their thermal noise there falls with their
-* resistance, so they are four times the width of the other gates
-xncfi cfa cf_in sum vss sg13_hv_nmos w=8u l=0.45u
+xncfi cfa cf_in sum vss sg13_hv_nmos w=2u l=0.45u
 
 * cf output plate to vout, in the hold loop, so 1 kohm or less
-xncfo cfb cf_out vout vss sg13_hv_nmos w=8u l=0.45u
-xpcfo cfb cf_outb vout vdda sg13_hv_pmos w=16u l=0.4u ; about 30 fF of gate, what a pass-gate driver takes
+xncfo cfb cf_out vout vss sg13_hv_nmos w=2u l=0.45u
+xpcfo cfb cf_outb vout vdda sg13_hv_pmos w=6u l=0.4u
 
 * cf reset, both plates to vcm in h1
 xncra cfa cf_rst vcm vss sg13_hv_nmos w=1u l=0.45u
