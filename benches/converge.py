@@ -26,8 +26,10 @@ def figures(text, bench, corner):
     found = [line for line in text.splitlines() if line.startswith(f"{bench} {corner}: ")]
     if len(found) != 1:
         raise ValueError(f"expected one line of figures for {bench} at {corner}, found {len(found)}")
+    # signoff sim shortens a long line to its first figures and "and N more"
+    shown = re.sub(r" and \d+ more$", "", found[0].rstrip())
     values = {}
-    for pair in found[0].split(": ", 1)[1].split(", "):
+    for pair in shown.split(": ", 1)[1].split(", "):
         match = re.fullmatch(r"(\w+)=(\S+)", pair.strip())
         if not match:
             raise ValueError(f"cannot read {pair!r}")

@@ -56,7 +56,7 @@ lfix_xfer fix_xfer sum_xfer 1g
 
 * the open gates leave plates without a dc path, which makes the operating point singular;
 * 1 Tohm from every node is enough and stays far above every impedance measured here.
-* near the open-loop ota's trip point a 2 uV step moves its output by about a volt, and at
+* near the open-loop ota's trip point a 2 uV step moves its output by more than half a volt, and at
 * ss with bcs passives the sweep needed more than the default 50 iterations there
 .options rshunt=1e12 itl2=500
 

@@ -61,12 +61,30 @@ run at commit 2093e1f it gives 0.42, 3.35, 0.89 and 0.44 LSB, the flip error at 
 0.182 to 0.023 LSB, and the noise estimate rose to 126.8 to 128.5 uV, mostly through the phase
 margin it costs (60.2 to 63.2 degrees).
 
+Output noise
+------------
+
+In the hold the noise estimate is led by the input pair (about 33 uV each at vout), the Cf gates
+xncfi and xncfo (about 32 uV each, xpcfo 18 uV) and the sink degeneration (26 uV each); the hold
+term is 90.9 uV of the 127 uV total at tt. The Cf gates sit in the held output's loop, and their
+share fell with their resistance. At four times their width (8, 8 and 16 um) the estimate was
+116.8 to 118.4 uV over the four corners and the phase margin rose to 65.4 to 66.2 degrees, but the
+five-code run at tt (``make converge``, commit c5f83b7) put 1365 at 1.47 LSB (0.42 before) and the
+offset at 8.9 LSB (20.4 before), and the held output moved by up to 0.64 LSB. The sum-side gate
+alone, four to eight times wider, left the estimate at 122.5 to 124 uV. The gates are back at their
+earlier widths. Why the wider gates bent 1365, whose V1 is 0 like the end points, was not traced.
+
 Loop and noise decks without a DC path
 --------------------------------------
 
 The loop deck's operating point failed because open gates leave capacitor plates floating, and
 100 Gohm resistors let the off-switch leakage pull vout to vcm. The decks use rshunt of 1e12 and a
 1 GH choke with a 0.9 V source to fix vout at 1.5 V for the operating point.
+
+At ss devices with bcs passives the loop deck's open-loop sweep stopped 25 uV from the trip point,
+where one 2 uV step moves the 110 dB amplifier's output by more than half a volt, and the operating
+point then failed too. The sweep now allows 500 iterations per point (itl2), and the figures at
+the signed-off corners are unchanged.
 
 Noise of OSDI devices
 ---------------------
@@ -366,6 +384,14 @@ runs (1,907 s at tt), against 2,859 to 3,062 s co-simulated. In the sign-off run
 commit 463a3aa they took 1,576 to 1,681 CPU s (1,628 s at tt, against the plan's 1,200 s), and the
 whole sign-off run 7,352 CPU s (123 minutes) against 14,544 s at commit 8b03b2c. With the
 gain-boosted OTA (commit 2093e1f) they took 1,607 to 1,785 CPU s and the whole run 7,690 CPU s.
+
+trtol 2 and 3 were then run over full five-code runs at the four corners (scratch copies of
+commit 44c89a3, one thread each, eight runs sharing the eight cores). trtol 2 stopped with
+"timestep too small" at ff_cold (46.27 us), and trtol 3 at ss_cold (13.78 us) and ff_cold
+(52.77 us), each 22 to 36 ns after a falling clk edge, where the gap delay trips. Where they ran
+to the end the errors moved by less than 0.02 LSB, and the runs took 1,504 CPU s (trtol 2) and
+1,400 CPU s (trtol 3) at tt, against 1,564 s in the sign-off run at trtol 1. The saving is small
+and neither setting holds at every corner, so trtol stays 1.
 
 The gate windows are now judged on the five-code run itself, which writes the probed nodes to a
 table (the separate gates run of codes 2047 and 2048 at ff_cold took 1,203 CPU s). Its figures at

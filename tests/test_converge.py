@@ -11,6 +11,14 @@ def test_figures_reads_the_bench_line():
     assert values["cpu_s"] == 812.5
 
 
+def test_figures_reads_a_shortened_line():
+    values = figures("fivecode tt: error_1365_lsb=0.4153, d1_bot_max_v=1.5399, d2_top1_min_v=-0.055 and 31 more",
+                     "fivecode", "tt")
+    assert values == {"error_1365_lsb": 0.4153, "d1_bot_max_v": 1.5399, "d2_top1_min_v": -0.055}
+    with pytest.raises(ValueError, match="not a number"):
+        figures("fivecode tt: error_1365_lsb=0.4153, and 31 more", "fivecode", "tt")
+
+
 def test_figures_needs_the_right_corner():
     with pytest.raises(ValueError, match="found 0"):
         figures(LINE, "fivecode", "ss_hot")
