@@ -60,7 +60,8 @@ def simulate(bench, corner, tight, root=ROOT):
 
 def commit():
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+    # the records under runs/ change while a batch of them is made, and change nothing that runs
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".", ":!runs"], cwd=ROOT,
                            capture_output=True, text=True)
     if head.returncode != 0:
         return "an unknown commit"

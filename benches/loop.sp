@@ -55,27 +55,42 @@ vfix_xfer vout_xfer fix_xfer 0.9
 lfix_xfer fix_xfer sum_xfer 1g
 
 * the open gates leave plates without a dc path, which makes the operating point singular;
-* 1 Tohm from every node is enough and stays far above every impedance measured here.
-* near the open-loop ota's trip point a 2 uV step moves its output by more than half a volt, and at
-* ss with bcs passives the sweep needed more than the default 50 iterations there
-.options rshunt=1e12 itl2=500
+* 1 Tohm from every node is enough and stays far above every impedance measured here
+.options rshunt=1e12
 
-* open loop, for the dc gain at three output levels
-vdiff inp_open vcm 0
-xota_open inp_open vcm out_open vdda 0 vbp vcp vcn vbn ota
-cload_open out_open 0 5p
+* open loop at 0.6, 1.5 and 2.4 V out
+* each ota closes a weak loop, 1/100 of its output's distance from its level back to its
+* inverting input, so the output sits near its level and the gain follows from the closed loop.
+* a dc sweep of the open loop stepped the output by over half a volt per point above 100 dB, and stopped
+* at ss with bcs passives
+vgain inp_gain vcm dc 0 ac 0
+xota_06 inp_gain inn_06 out_06 vdda 0 vbp vcp vcn vbn ota
+efb_06 inn_06 vcm out_06 lev_06 10m
+vlev_06 lev_06 0 0.6
+cload_06 out_06 0 5p
+xota_15 inp_gain inn_15 out_15 vdda 0 vbp vcp vcn vbn ota
+efb_15 inn_15 vcm out_15 lev_15 10m
+vlev_15 lev_15 0 1.5
+cload_15 out_15 0 5p
+xota_24 inp_gain inn_24 out_24 vdda 0 vbp vcp vcn vbn ota
+efb_24 inn_24 vcm out_24 lev_24 10m
+vlev_24 lev_24 0 2.4
+cload_24 out_24 0 5p
 
 .control
 
 * open-loop gain
-dc vdiff -8m 8m 2u
-let gain = deriv(v(out_open))
-let g06 = -1
-let g15 = -1
-let g24 = -1
-meas dc g06 find gain when v(out_open) = 0.6 > /dev/null
-meas dc g15 find gain when v(out_open) = 1.5 > /dev/null
-meas dc g24 find gain when v(out_open) = 2.4 > /dev/null
+op
+let level_06 = v(out_06)
+let level_15 = v(out_15)
+let level_24 = v(out_24)
+alter vgain acmag = 1
+ac lin 1 1 1
+* closed-loop gain g = a/(1 + a/100), so a = g/(1 - g/100)
+let g06 = mag(v(out_06)/(1 - v(out_06)/100))
+let g15 = mag(v(out_15)/(1 - v(out_15)/100))
+let g24 = mag(v(out_24)/(1 - v(out_24)/100))
+alter vgain acmag = 0
 
 * voltage injection
 alter vinj_hold acmag = 1
@@ -99,9 +114,9 @@ let ti_flip = (1 + i(vinj_flip))/(-i(vinj_flip))
 let ti_xfer = (1 + i(vinj_xfer))/(-i(vinj_xfer))
 
 * loop gain, tian's combination of both injections
-let t_hold = (ac1.tv_hold*ti_hold - 1)/(ac1.tv_hold + ti_hold + 2)
-let t_flip = (ac1.tv_flip*ti_flip - 1)/(ac1.tv_flip + ti_flip + 2)
-let t_xfer = (ac1.tv_xfer*ti_xfer - 1)/(ac1.tv_xfer + ti_xfer + 2)
+let t_hold = (ac2.tv_hold*ti_hold - 1)/(ac2.tv_hold + ti_hold + 2)
+let t_flip = (ac2.tv_flip*ti_flip - 1)/(ac2.tv_flip + ti_flip + 2)
+let t_xfer = (ac2.tv_xfer*ti_xfer - 1)/(ac2.tv_xfer + ti_xfer + 2)
 let db_hold = db(t_hold)
 let db_flip = db(t_flip)
 let db_xfer = db(t_xfer)
@@ -132,7 +147,9 @@ meas ac lf_xfer find db_xfer at = 10 > /dev/null
 let ok = (ugf_hold gt 0) & (ugf_flip gt 0) & (ugf_xfer gt 0)
 let ok = ok & (pm_hold gt 0) & (pm_flip gt 0) & (pm_xfer gt 0)
 let ok = ok & (lf_hold gt 0) & (lf_flip gt 0) & (lf_xfer gt 0)
-let ok = ok & (dc1.g06 gt 0) & (dc1.g15 gt 0) & (dc1.g24 gt 0)
+let ok = ok & (ac1.g06 gt 0) & (ac1.g15 gt 0) & (ac1.g24 gt 0)
+* each open-loop output must sit at its level
+let ok = ok & (abs(op1.level_06 - 0.6) lt 10m) & (abs(op1.level_15 - 1.5) lt 10m) & (abs(op1.level_24 - 2.4) lt 10m)
 if ok eq 0
   echo "error: a loop or gain measure is missing"
   quit 1
@@ -145,20 +162,20 @@ end
 if pm_xfer lt pm
   let pm = pm_xfer
 end
-let gmin = dc1.g06
-if dc1.g15 lt gmin
-  let gmin = dc1.g15
+let gmin = ac1.g06
+if ac1.g15 lt gmin
+  let gmin = ac1.g15
 end
-if dc1.g24 lt gmin
-  let gmin = dc1.g24
+if ac1.g24 lt gmin
+  let gmin = ac1.g24
 end
 let ugf_hold_mhz = ugf_hold/1e6
 let ugf_flip_mhz = ugf_flip/1e6
 let ugf_xfer_mhz = ugf_xfer/1e6
 let gain_min_db = 20*log10(gmin)
-let gain_06_db = 20*log10(dc1.g06)
-let gain_15_db = 20*log10(dc1.g15)
-let gain_24_db = 20*log10(dc1.g24)
+let gain_06_db = 20*log10(ac1.g06)
+let gain_15_db = 20*log10(ac1.g15)
+let gain_24_db = 20*log10(ac1.g24)
 
 echo "phase_margin_deg = $&pm"
 echo "pm_hold_deg = $&pm_hold"

@@ -81,10 +81,12 @@ The loop deck's operating point failed because open gates leave capacitor plates
 100 Gohm resistors let the off-switch leakage pull vout to vcm. The decks use rshunt of 1e12 and a
 1 GH choke with a 0.9 V source to fix vout at 1.5 V for the operating point.
 
-At ss devices with bcs passives the loop deck's open-loop sweep stopped 25 uV from the trip point,
-where one 2 uV step moves the 110 dB amplifier's output by more than half a volt, and the operating
-point then failed too. The sweep now allows 500 iterations per point (itl2), and the figures at
-the signed-off corners are unchanged.
+The loop deck first read the OTA's gain from a dc sweep of its open loop, in steps of 2 uV. Above
+100 dB one step moves the output by more than half a volt, so the figure changed by up to 10 dB
+with the step, and at ss devices with bcs passives the sweep stopped 25 uV from the trip point.
+Each of three OTAs now closes a weak loop (1/100 of its output's distance from 0.6, 1.5 or 2.4 V
+back to its inverting input), and the gain is taken from the closed-loop gain at 1 Hz. A choke in
+place of the weak loop made the operating point fail.
 
 Noise of OSDI devices
 ---------------------
