@@ -1,6 +1,6 @@
 # flip at ss_cold: signed-off numerics against tighter ones
 
-Made by make converge on commit 461cac0 with uncommitted changes. Schematic, controller run in Icarus and played into the transistors. The tight run halves the step cap and divides reltol by 3.
+Made by make converge on commit 461cac0. Schematic, controller run in Icarus and played into the transistors. The tight run halves the step cap and divides reltol by 3.
 
 | figure | signed off | tight | move |
 |---|---|---|---|

@@ -1,12 +1,12 @@
 # flip at ff_wcs
 
-Made by `sim benches/crossings.toml flip --corner ff_wcs --out /work/main/build/record/flip_ff_wcs` (make crossings) on commit 2faebf0, 2026-12-21. Schematic, controller run in Icarus and played into the transistors. Wall time 7 min.
+Made by `sim benches/crossings.toml flip --corner ff_wcs --out /work/main/build/record/flip_ff_wcs` (make crossings) on commit 38d1cce, 2026-12-21. Schematic, controller run in Icarus and played into the transistors. Wall time 4 min.
 
 A crossing corner of benches/crossings.toml.
 
 | figure | value |
 |---|---|
-| flip_h1_lsb | 0.0319 |
-| flip_h3_lsb | 0.1138 |
-| flip_error_lsb | 0.1138 |
-| cpu_s | 303.7 |
+| flip_h1_lsb | -0.025 |
+| flip_h3_lsb | 0.2731 |
+| flip_error_lsb | 0.2731 |
+| cpu_s | 243.3 |

@@ -1,6 +1,6 @@
 # powerup at ff_hot_low
 
-Made by `sim benches/crossings.toml powerup --corner ff_hot_low --out /work/main/build/record/powerup_ff_hot_low` (make crossings) on commit 2faebf0, 2026-12-21. Schematic, controller run in Icarus and played into the transistors. Wall time 3 min.
+Made by `sim benches/crossings.toml powerup --corner ff_hot_low --out /work/main/build/record/powerup_ff_hot_low` (make crossings) on commit 38d1cce, 2026-12-21. Schematic, controller run in Icarus and played into the transistors. Wall time 2 min.
 
 A crossing corner of benches/crossings.toml.
 
@@ -16,4 +16,4 @@ A crossing corner of benches/crossings.toml.
 | vcm_absent_ua | 0 |
 | charging_gate_absent_v | 0 |
 | start_later_us | 0 |
-| cpu_s | 167.7 |
+| cpu_s | 143.5 |

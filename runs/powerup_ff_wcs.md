@@ -1,6 +1,6 @@
 # powerup at ff_wcs
 
-Made by `sim benches/crossings.toml powerup --corner ff_wcs --out /work/main/build/record/powerup_ff_wcs` (make crossings) on commit 2faebf0, 2026-12-21. Schematic, controller run in Icarus and played into the transistors. Wall time 3 min.
+Made by `sim benches/crossings.toml powerup --corner ff_wcs --out /work/main/build/record/powerup_ff_wcs` (make crossings) on commit 38d1cce, 2026-12-21. Schematic, controller run in Icarus and played into the transistors. Wall time 3 min.
 
 A crossing corner of benches/crossings.toml.
 
@@ -16,4 +16,4 @@ A crossing corner of benches/crossings.toml.
 | vcm_absent_ua | 0 |
 | charging_gate_absent_v | 0 |
 | start_later_us | 0 |
-| cpu_s | 176.2 |
+| cpu_s | 151.1 |

@@ -1,13 +1,13 @@
 # startup at ff_wcs
 
-Made by `sim benches/crossings.toml startup --corner ff_wcs --out /work/main/build/record/startup_ff_wcs` (make crossings) on commit 2faebf0, 2026-12-21. Schematic. Wall time 0 min.
+Made by `sim benches/crossings.toml startup --corner ff_wcs --out /work/main/build/record/startup_ff_wcs` (make crossings) on commit 38d1cce, 2026-12-21. Schematic. Wall time 0 min.
 
 A crossing corner of benches/crossings.toml.
 
 | figure | value |
 |---|---|
 | start_vdda_first_us | 0 |
-| ota_supply_ua | 294.897 |
+| ota_supply_ua | 325.305 |
 | bias_supply_ua | 22.2233 |
 | core_resistor_mv | 85.2636 |
 | start_vddd_first_us | 0 |
