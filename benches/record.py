@@ -21,7 +21,7 @@ PURPOSE = {
     "excursion": ("0 then 4095, 0 then 2731 and 0 then 3413, frame after frame, each pair after a reset. "
                   "Every plate must stay within -0.3 V and vdda + 0.3 V."),
     "fivecode": "The five codes each from reset.",
-    "loop": "A crossing corner of benches/crossings.toml (see the design review, crossings).",
+    "loop": "A crossing corner of benches/crossings.toml (see the design notes, crossing corners).",
     "startup": "A crossing corner of benches/crossings.toml.",
     "noise": "A crossing corner of benches/crossings.toml.",
     "flip": "A crossing corner of benches/crossings.toml.",

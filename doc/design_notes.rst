@@ -448,6 +448,18 @@ branch ota) gave 3.46 LSB, a half-size S1 gave 3.48 LSB, and the flip bench at s
 settling error of -0.34 LSB with the present OTA (-0.20 LSB with the boosted one), too little to
 explain the loss. The cause is not found yet.
 
+Crossing corners
+----------------
+
+``make crossings`` runs the loop, start-up, noise, flip, power-up and five-code benches at three
+corners outside the sign-off set: ff devices at 3.0 V and 85 C (ff_hot_low), ss devices with bcs
+passives at 3.3 V and 27 C (ss_bcs), and ff devices with wcs passives (ff_wcs). With the
+gain-boosted OTA (commit 38d1cce, the loop deck at 41224f8) every block works there, and the five
+codes, the gate check and the power-up bench pass at all three. Three figures miss rows that the
+sign-off corners meet: the noise estimate at ff_hot_low is 130.1 uV against 120 uV, the early
+edge at ff_hot_low leads by 4.96 ns against 5 ns, and the h3 flip at ff_wcs leaves 0.273 LSB
+against 0.2 LSB (0.114 LSB with the OTA before its boosting). None of them is mended yet.
+
 Complement lines ahead of their phases
 --------------------------------------
 

@@ -43,8 +43,9 @@ finding whose run is not built yet says so and stands in ``signoff/pending``.
      - Cf has a gate on each plate. It is cut off from the summing node and vout in h1 and h3, reset
        with both plates at vcm in h1, and floats in h3.
      - ``make memory`` (0, 4095, 4095, 0, 0 and 2048, 4095 without reset, each first frame
-       against the next refresh frame within 0.1 LSB). Recorded at tt on commit f7e7c59: up to
-       0.38 LSB after a full-scale change, a miss that stands in ``signoff/pending``.
+       against the next refresh frame within 0.1 LSB). Recorded at tt on commit 461cac0, with the
+       gain-boosted OTA: up to 0.091 LSB after a full-scale change (0.378 LSB on commit f7e7c59,
+       before the boosting).
    * - R4
      - The tail current that a beta multiplier gives at ss_cold slews too slowly for the 1.74 V h1
        step before the preset, leaving 77 LSB.
@@ -59,10 +60,11 @@ finding whose run is not built yet says so and stands in ``signoff/pending``.
        output range bows the INL by 0.66 to 0.77 LSB.
      - serious
      - Gain of at least 85 dB from 0.6 to 2.4 V at 3.0 V at every corner, and V1 at most 0.9 V.
-     - ``loop`` prints the OTA's open-loop gain at 0.6, 1.5 and 2.4 V: with both output cascodes
-       gain-boosted (commit 2093e1f) the lowest is 95.3 to 114.5 dB over the corners. ``make
-       splitjump`` records 2730/2731 and 2047/2048 at tt and ss_hot (see R13), so far with the OTA
-       before its gain boosting. The model with the gain curve is not built yet.
+     - ``loop`` prints the OTA's open-loop gain at 0.6, 1.5 and 2.4 V, each read at 1 Hz with the
+       output held at its level by a weak loop. With both output cascodes gain-boosted the lowest
+       is 93.7 to 114.4 dB over the corners, at 0.6 V (scratch runs of commit 41224f8). ``make
+       splitjump`` records 2730/2731 and 2047/2048 at tt and ss_hot (see R13). The model with the
+       gain curve is not built yet.
    * - R6
      - The noise lines of the plan were mis-stated (OTA noise factor and the DAC term).
      - minor
@@ -126,9 +128,11 @@ finding whose run is not built yet says so and stands in ``signoff/pending``.
      - serious
      - None built. With the rebuilt logic the steps at tt are within 0.1 LSB of one LSB with the
        64 to 79 dB OTA. A gain-boosted OTA is on the branch ota (see the design notes, OTA gain).
-     - ``make splitjump`` (commit b5a305f, runs/splitjump_*.md): steps of 1.09 LSB (2730 to
-       2731) and 0.93 LSB (2047 to 2048) at tt, -0.20 and 0.50 LSB at ss_hot, a miss that follows
-       the ss_hot bend of the five codes (``split_jump_runs`` in ``signoff/pending``).
+     - ``make splitjump`` (commit 461cac0, gain-boosted OTA, runs/splitjump_*.md): steps of
+       0.82 LSB (2730 to 2731) and 0.98 LSB (2047 to 2048) at tt, -0.55 and 0.52 LSB at ss_hot, a
+       miss that follows the ss_hot bend of the five codes (``split_jump_runs`` in
+       ``signoff/pending``). With the OTA before its boosting (commit b5a305f) they were 1.09 and
+       0.93 LSB at tt and -0.20 and 0.50 LSB at ss_hot.
 
 Review of the rebuilt logic and drivers
 ---------------------------------------
@@ -173,7 +177,8 @@ stages, the inverting output cells and the narrower ground gates.
        the gates run), because the h1 and h3 flips settle until it falls: with phi1e on the fast side
        the flip error at ss_cold grew from 0.18 to 0.23 LSB.
      - The gate check of ``fivecode`` at ff_cold (``early_min_ns``). At the ff, 85 C, 3.0 V crossing
-       only the flip was run (``make crossings``, 0.023 LSB), not the gate check.
+       (``make crossings``, commit 38d1cce) the lead is 4.96 ns, 0.04 ns short of the 5 ns row,
+       which is listed under ``crossings`` in ``signoff/pending``.
    * - H2
      - With the line nand driving phi1b directly, phi1 rose 0.3 to 1.0 ns after ready1, while pre
        fell through a 0.6 um nmos, so the preset overlapped phi1 by 0.66 to 0.76 ns and vout was
@@ -181,7 +186,9 @@ stages, the inverting output cells and the narrower ground gates.
      - minor
      - The phase drivers are back to one nand and a driver, the complement is driven from its
        phase, and the nor3's ready1 nmos is 4 um wide.
-     - Not covered: the gate check judges pre_out against pre, not against phi1.
+     - The gate check of ``fivecode`` counts in ``order_violations`` every rising phi1 edge met
+       by a preset line still on, and prints the shortest lead of pre_out's fall and pre_outb's
+       rise over phi1 (``preset_lead_min_ns``, 0.50 to 0.68 ns over the corners and crossings).
    * - H3
      - The charge floor of 1e-12 C was argued to leave the capacitors untouched. A 0.75 pF unit
        holds less than 1 pC below 1.33 V, so the floor loosens their tolerance too.
@@ -189,8 +196,10 @@ stages, the inverting output cells and the narrower ground gates.
      - The raised floor was dropped, because full runs with it stopped with "timestep too small"
        (see the design notes). ``make converge`` reruns the five codes with half the step cap and
        a third of reltol, and requires every error to agree within 0.05 LSB.
-     - ``make converge``: at tt no five-code error moved by more than 0.017 LSB, and the flip
-       error at ss_cold moved from 0.182 to 0.205 LSB, past its 0.2 LSB row (commit 5c15e1d).
+     - ``make converge``: with the gain-boosted OTA no five-code error at tt moves by more than
+       0.0061 LSB (commit 38d1cce) and the flip error at ss_cold not at all (0.0228 LSB, commit
+       461cac0). Before the boosting (commit 5c15e1d) the flip error moved from 0.182 to 0.205
+       LSB.
 
 Checked and found sound by the two reviews: the merged enables (samp, pre and cut, and cfrst with
 d1_flip, are equal in every cycle of the frame); the phase clock's cycles, its glitch-free gating
