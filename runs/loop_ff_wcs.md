@@ -1,8 +1,8 @@
 # loop at ff_wcs
 
-Made by `sim benches/crossings.toml loop --corner ff_wcs --out /work/main/build/record/loop_ff_wcs` (make crossings) on commit 41224f8, 2026-12-21. Schematic. Wall time 0 min.
+Made by `sim benches/crossings.toml loop --corner ff_wcs --out /work/main/build/record/loop_ff_wcs` (make crossings) on commit 42ca2da, 2026-12-21. Schematic. Wall time 0 min.
 
-A crossing corner of benches/crossings.toml (see the design review, crossings).
+A crossing corner of benches/crossings.toml (see the design notes, crossing corners).
 
 | figure | value |
 |---|---|
