@@ -24,16 +24,23 @@ xl0 c0 e0 e0b phi2 vddd vdda vss level_shift
 xl1 c1 e1 e1b phi2 vddd vdda vss level_shift
 xl2 c2 e2 e2b phi2 vddd vdda vss level_shift
 xl3 c3 e3 e3b phi2 vddd vdda vss level_shift
-xl4 c4 e4 e4b phi2 vddd vdda vss level_shift
+xl4 c4 e4 e4b_latch phi2 vddd vdda vss level_shift
 xl5 c5 e5 e5b phi2 vddd vdda vss level_shift
 xl6 c6 e6 e6b phi2 vddd vdda vss level_shift
 xl7 c7 e7 e7b phi2 vddd vdda vss level_shift
 xl8 c8 e8 e8b phi2 vddd vdda vss level_shift
 xl9 c9 e9 e9b phi2 vddd vdda vss level_shift
-xl10 c10 e10 e10b phi2 vddd vdda vss level_shift
+xl10 c10 e10 e10b_latch phi2 vddd vdda vss level_shift
 xl11 c11 e11 e11b phi1 vddd vdda vss level_shift
 xl12 c12 e12 e12b phi1 vddd vdda vss level_shift
 xlpclk cpclk pclkh pclkhb vdda vddd vdda vss level_shift
+
+* slow complements of samp and d1_flip
+* their drivers take the complements through 60 kohm, because the fast falling edges as the latches
+* opened in phi2 coupled into the off gate lines and moved the held vout by up to 0.3 LSB
+xslew4 e4b_latch e4b vss rppd w=0.5u l=115u ; 60 kohm into about 40 fF with xload4, a 4.4 ns fall at ff_cold
+xload4 e4b vss cap_cmim w=3.5u l=3.5u ; 19 fF, holds the kick of the flip and sstar pass gates on e4b to that on the latch node
+xslew10 e10b_latch e10b vss rppd w=0.5u l=115u ; 60 kohm into about 35 fF, a 4 ns fall at ff_cold
 
 * clock phases
 xclk pclkh pclkhb phi1 phi1b phi1e phi2 phi2b phi2e pre preb sample vdda vss clkgen

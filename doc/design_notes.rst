@@ -419,18 +419,24 @@ ss_cold and ff_cold.
 Hold glitch before h1
 ---------------------
 
-The five-code run now prints the largest move of each held vout from its read value until the next
-frame's h1. The largest moves are 0.16 to 0.20 LSB at tt, 0.09 to 0.11 LSB at ss_hot and ss_cold
-and 0.30 to 0.32 LSB at ff_cold. A scratch run of the first two frames at ff_cold shows where: the
-held output returns to within 0.01 LSB at the end of every cycle, and its largest dip, 0.31 LSB for
-about 10 ns, comes where phi2 rises in cycle 17 of the next frame. There the
-latches of samp and d1_flip open for h1, and the pass-gate drivers of cs_out, cs_cmr, pre_out,
-cf_rst and the flip take their new enables: the enable's rising edge and its complement's falling
-edge couple through the drivers' pass gates and keepers into the off gate lines, which dip by 35
-to 50 mV. The off switches pass this to the floating Cs plates (1.7 mV) and to the summing node
-(0.5 mV). Driving cf_outb from cf_out through an inverter changed nothing (0.32 LSB). The row
-``hold_move`` (0.1 LSB) is missed. Balancing the enable coupling in the drivers is the next
-remedy; it is not built.
+The five-code run prints the largest move of each held vout from its read value until the next
+frame's h1. It was 0.20 LSB at tt, 0.11 LSB at ss_hot and ss_cold and 0.32 LSB at ff_cold, a dip
+of about 1 ns where phi2 rises in cycle 17 of the next frame and the latches of samp and d1_flip
+open for h1. Their complements (e10b and e4b) fell in 0.6 to 0.8 ns at ff_cold. In cf_out's
+driver the pass pmos, gated by e10b, turned on while phi2 was still rising and pulled cf_out,
+which its keeper holds at vdda, down by 101 mV for about 0.5 ns. The Cf output gate's channel
+charge went onto cfb and vout, and vout dipped by 0.133 mV. The same fast edge coupled into the
+off gate lines next to vout (pre_outb, cs_outb, d1_flipb dipped by 34 to 38 mV). In scratch decks
+at ff_cold, ideal cf_out and cf_outb lines left 0.14 LSB and ideal lines for every driver of e4
+and e10 left 0.02 LSB. The move followed the complement's fall time over the corners.
+
+Driving cf_outb from cf_out through an inverter changed nothing. Capacitors on e4b and e10b
+worked but slowed q as well (the shifter delay doubled). The complements now reach the drivers
+through 60 kohm (the early delay's resistor), with 19 fF on e4b so that the flip and S* pass
+gates cannot pull it far past the rails. They fall in about 4 ns, and the held vout moves by
+0.068 LSB at tt and ff_cold and 0.046 LSB at ss_hot and ss_cold (five-code runs of a reviewer and
+of the change's author without the 19 fF, which moved the hold by 0.033 to 0.047 LSB in two-frame
+decks). The five-code errors moved by less than 0.02 LSB and vout by a common 5 to 16 uV.
 
 Five codes at ss_hot
 --------------------

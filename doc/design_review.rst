@@ -117,9 +117,9 @@ finding whose run is not built yet says so and stands in ``signoff/pending``.
        cycle without a flip, and the ground gates are 0.5 um wide, so S* holds the bottom plate
        at the clear (finding G1 below).
      - ``plate_min_v`` of ``fivecode`` (-0.20 V at tt, -0.24 V at worst) and ``hold_move``, the
-       largest move of each held vout until the next h1. The move is now a glitch of 0.1 to 0.3 LSB
-       where the h1 enables reach their drivers (see the design notes, hold glitch), a miss that
-       stands in ``signoff/pending``.
+       largest move of each held vout until the next h1. A glitch of up to 0.32 LSB where the h1
+       enables reach their drivers is now cut to 0.046 to 0.068 LSB by slow complements (see the
+       review of the slow complements below, and the design notes, hold glitch).
    * - R13
      - 2730 (1365 + 1365) and 2731 (0 + 2731), converted by the first whole circuit at tt (commit
        efac1f3), sit at -0.61 and +0.28 LSB on the end-point line, so the step between them is 1.89 LSB (DNL 0.89). The
@@ -248,3 +248,56 @@ vddd first, a running case with 12 shifters switching together, and vddd lost wi
 The reviewer found the change sound for R2 (absent stays within 16 uV with vddd up, the kick of 12
 shifters switching together is smaller on the shared node, and the shifter delays move by less
 than 10 ps), R9 and R10 (not touched) and H1 (the phase-clock shifter's edges move by at most 3 ps).
+
+Review of the slow complements
+------------------------------
+
+To stop the hold glitch, the complements of samp and d1_flip were proposed to reach their drivers
+through 60 kohm. A reviewer who had no part in it read it before it was built, against R2, R8, R9
+and R10, with two-frame decks of codes 0 and 4095 and power-up decks at the four corners in both
+supply orders, and five-code runs at ss_hot and ss_cold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V3
+     - Behind 60 kohm nothing clamps e4b, and the d1_flip, cf_rst and d1_sstar pass gates pull it
+       to -0.87 and +0.51 V past the rails at ff_cold (-0.47 and +0.33 V before), so a pmos gate
+       sees 4.47 V to its well on a 3.6 V supply.
+     - minor
+     - 19 fF on e4b: -0.51 and +0.28 V, 4.11 V, and held-vout moves of 0.033 to 0.047 LSB in the
+       reviewer's decks.
+     - No bench prints the complements' extremes. The five-code runs of the sign-off run include
+       the 19 fF.
+   * - V4
+     - With vdda first, while vdda passes 0.86 to 1.13 V, the e4 shifter settles later, and the
+       d1_flip and cf_rst lines follow the unsettled phases up to 0.70 to 1.10 V for 88 to 254 ns.
+       The vref current peak is unchanged, the vcm peak at ss_cold rises from 9.8 to 20 uA.
+     - minor
+     - None in the circuit; R8 as defined (charging gates, vref current) is unchanged.
+     - Not covered: ``powerup`` probes only the charging gates (``powerup_flip_lines`` in
+       ``signoff/pending``).
+   * - V5
+     - The first comment said the pass gates close before the keepers let go; the resistor works by
+       slowing the complement's edge.
+     - minor
+     - Comment reworded.
+     - Review.
+   * - V6
+     - The benches read each measure from an echo of 6 significant digits, a 10 uV step above 1 V
+       (about 0.023 LSB), so 0.068 and 0.046 LSB are three and two steps.
+     - minor
+     - Read the measures' own lines, which carry 7 digits. Not done yet.
+     - Not covered (``fivecode_print_digits`` in ``signoff/pending``).
+
+The reviewer found no case where a driver passes a wrong level: while an enable and its complement
+disagree every phase that the drivers pass is still, the complement settles 209 to 227 ns before
+the next phase edge, cf_in, cf_out and cf_outb stay within 13 mV of their levels through the hold
+(cf_out sagged by 112 mV before), cf_in still falls 7.0 to 11.0 ns before pre rises (R10), the
+latches are untouched (R9), and with one supply absent every line is the same as before (R8).
