@@ -90,49 +90,55 @@ falling clk edge, ahead of phi1. In a flip cycle it follows phi2 alone.
 
 Every figure below is from the schematic (transistors with estimated wire loads and junction
 areas) unless it says model, and was printed by the full `signoff run signoff/athel.toml` of
-`.ci/run` on a clean clone of commit 2093e1f (eight cores, one thread for each simulation). Nothing
+`.ci/run` on a clean clone of commit b3fdaf1 (eight cores, one thread for each simulation). Nothing
 is extracted from a layout yet.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit | Source |
 |---|---|---|---|---|---|---|
-| five-code error, end-point line (LSB) | 0.42 | 3.35 | 0.89 | 0.44 | 1 | schematic, `fivecode` |
-| errors of 1365, 2048, 2047 (LSB) | 0.42, 0.31, 0.33 | 3.35, 1.59, 2.00 | 0.79, 0.87, 0.89 | 0.44, 0.27, 0.32 | | schematic, `fivecode` |
-| offset at code 0 (LSB), gain error (%) | 20.4, 0.10 | 18.7, 0.03 | 17.9, 0.05 | 22.5, 0.11 | | schematic, `fivecode` |
+| five-code error, end-point line (LSB) | 0.42 | 3.36 | 0.90 | 0.46 | 1 | schematic, `fivecode` |
+| errors of 1365, 2048, 2047 (LSB) | 0.42, 0.29, 0.31 | 3.36, 1.57, 1.98 | 0.77, 0.87, 0.90 | 0.46, 0.26, 0.31 |  | schematic, `fivecode` |
+| offset at code 0 (LSB), gain error (%) | 20.4, 0.10 | 18.7, 0.03 | 17.9, 0.05 | 22.5, 0.11 |  | schematic, `fivecode` |
 | supply current, vdda + vddd (mA) | 0.419 | 0.416 | 0.324 | 0.442 | 0.45 at tt | schematic, `fivecode` |
-| vref and vcm currents (uA) | 2.0, -0.9 | 2.1, -0.9 | 2.1, -0.9 | 1.9, -0.8 | | schematic, `fivecode` |
-| summing node, lowest and highest (V) | -0.21, 1.49 | -0.13, 1.48 | -0.24, 1.49 | -0.24, 1.50 | | schematic, `fivecode` |
+| vref and vcm currents (uA) | 2.0, -0.9 | 2.1, -0.9 | 2.1, -0.9 | 1.9, -0.8 |  | schematic, `fivecode` |
+| summing node, lowest and highest (V) | -0.21, 1.49 | -0.13, 1.48 | -0.24, 1.49 | -0.24, 1.50 |  | schematic, `fivecode` |
 | capacitor plates, lowest and highest (V) | -0.21, 2.54 | -0.16, 2.53 | -0.24, 2.53 | -0.24, 2.55 | -0.3, vdda + 0.3 | schematic, `fivecode` |
-| largest move of a held vout until the next h1 (LSB) | 0.20 | 0.11 | 0.11 | 0.32 | 0.1 | schematic, `fivecode` |
-| five-code run, CPU s | 1,667 | 1,607 | 1,785 | 1,711 | 1,200 in the plan | schematic, `fivecode` |
+| largest move of a held vout until the next h1 (LSB) | 0.07 | 0.05 | 0.05 | 0.07 | 0.1 | schematic, `fivecode` |
+| five-code run, CPU s | 1,027 | 1,001 | 1,060 | 1,062 | 1,200 in the plan | schematic, `fivecode` |
 | gate drives outside their window, overlaps, order, pulse errors | 0, 0, 0, 0 | 0, 0, 0, 0 | 0, 0, 0, 0 | 0, 0, 0, 0 | 0 at ff_cold | schematic, `fivecode` |
 | shortest phase gap, shortest early edge (ns) | 19.7, 6.7 | 23.4, 8.0 | 23.9, 8.1 | 16.1, 5.4 | 10, 5 at ff_cold | schematic, `fivecode` |
-| slowest level shifter (ns) | 4.5 | 8.1 | 6.1 | 2.9 | 20 at ff_cold | schematic, `fivecode` |
+| slowest level shifter (ns) | 4.4 | 8.2 | 6.1 | 2.9 | 20 at ff_cold | schematic, `fivecode` |
+| preset lead over phi1 (ns) | 0.58 | 0.63 | 0.54 | 0.53 |  | schematic, `fivecode` |
 | h1/h3 settling error at the phi1e edge (LSB) | | | 0.023 | | 0.2 | schematic, `flip` |
 | vref current with one supply absent (uA), start after the later supply (us) | 0, 0 | | | | 1, 10 | schematic, `powerup` |
-| OTA phase margin, lowest configuration (deg) | 61.8 | 60.2 | 61.6 | 63.2 | 55 | schematic, `loop` |
-| OTA open-loop gain, lowest over 0.6 to 2.4 V (dB) | 114.1 | 111.8 | 114.5 | 95.3 | 85 in the budget | schematic, `loop` |
+| OTA phase margin, lowest configuration (deg) | 61.9 | 60.3 | 61.7 | 63.3 | 55 | schematic, `loop` |
+| OTA open-loop gain at 1 Hz, lowest over 0.6 to 2.4 V (dB) | 106.0 | 102.8 | 114.4 | 93.7 | 85 in the budget | schematic, `loop` |
 | bias start-up after vdda at 90% (us) | 0 | 0 | 0 | 0 | 10 | schematic, `startup` |
 | output noise at 85 C (uV rms) | 127.0 | 128.5 | 128.5 | 126.8 | 120 | estimate from .noise, `noise` |
 | controller mismatches, all 4096 codes | 0 | | | | 0 | Icarus, `ctrl` |
 | controller outputs unknown after reset | 0 | | | | 0 | Icarus, `ctrl` |
 | residual epsilon squared at epsilon 0.0025, 4096 codes (LSB) | 0.023 | | | | | model, `make budget` |
 
-The whole sign-off run took 1,809 s of wall time and 7,690 CPU s (128 CPU minutes) on eight cores,
-within the 200 CPU minutes that let it end within 100 minutes on two. Records made outside CI, each
-under `runs/` with the commit that made it, all with the OTA before its gain boosting: the split-jump steps (`make splitjump`, commit b5a305f)
-are 1.09 and 0.93 LSB at tt and -0.20 and 0.50 LSB at ss_hot, against 1 ± 0.3 LSB; the full-scale
-steps (`make excursion`, same commit) keep every plate within -0.16 to 2.53 V at ss_hot and -0.24
-to 2.56 V at ff_cold; with half the step cap and a third of reltol (`make converge`, commit
-5c15e1d) no five-code error at tt moves by more than 0.017 LSB, but the flip error at ss_cold moves
-from 0.182 to 0.205 LSB, past its row; words converted back to back without reset (`make memory`,
-commit f7e7c59) differ from their refresh frames by up to 0.38 LSB against 0.1 LSB; with the kit's
-mismatch models on (`make mismatch`, commit 69fa383, three samples) the five codes at tt miss the
-end-point line by 0.558 to 0.584 LSB; and at the crossings (`make crossings`, commit 2faebf0) every
-block works, with a phase margin of 63.6 to 66.3 degrees, a flip error of 0.02 to 0.11 LSB and a
-noise estimate of 125.7 uV at ff, 3.0 V, 85 C. At ss_hot code
-4095 comes out about 1.2 mV short in the h3 flip and the h4 transfer, for a cause not found yet.
-The held output dips for about 10 ns where the h1 enables reach their drivers at the end of the
-next conversion. Every open item is listed in `signoff/pending` with its reason.
+The whole sign-off run took 1,080 s of wall time and 4,686 CPU s (78 CPU minutes) on eight cores,
+within the 200 CPU minutes that let it end within 100 minutes on two. The CPU time of a run
+depends on the load of the machine. The five-code run of commit 44c89a3, whose steps differ from
+these by less than 0.2%, took 1,541 to 1,638 CPU s in its own sign-off run, and the loop deck then
+swept the OTA's open loop at 8,000 points.
+
+Records made outside CI, each under `runs/` with the commit that made it, are in the table below. All but the excursion and
+mismatch records have the gain-boosted OTA, and all were made before the slow complements of samp
+and d1_flip, which move no five-code error by more than 0.02 LSB.
+
+| Record | Make target, commit | Figures |
+|---|---|---|
+| split jumps, 2730 to 2731 and 2047 to 2048 | `make splitjump`, 461cac0 | steps of 0.82 and 0.98 LSB at tt, -0.55 and 0.52 LSB at ss_hot, against 1 ± 0.3 LSB |
+| full-scale steps, plate extremes | `make excursion`, b5a305f | -0.16 to 2.53 V at ss_hot, -0.24 to 2.56 V at ff_cold |
+| half the step cap and a third of reltol | `make converge`, 38d1cce and 461cac0 | five codes at tt move by at most 0.0061 LSB, the flip at ss_cold by 0.0000 LSB |
+| words back to back without reset | `make memory`, 461cac0 | first frames within 0.091 LSB of their refresh frames (0.1) |
+| kit mismatch models, three samples | `make mismatch`, 69fa383 | five codes at tt within 0.558 to 0.584 LSB |
+| crossing corners | `make crossings`, 38d1cce (loop 42ca2da) | every block works; at ff, 3.0 V, 85 C the noise estimate is 130.1 uV and the early edge leads by 4.96 ns, and at ff on wcs passives the h3 flip leaves 0.273 LSB, three misses |
+
+At ss_hot code 4095 comes out about 1.2 mV short in the h3 flip and the h4 transfer, for a cause
+not found yet. Every open item is listed in `signoff/pending` with its reason.
 
 ## Use
 
