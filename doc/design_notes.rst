@@ -395,6 +395,12 @@ to the end the errors moved by less than 0.02 LSB, and the runs took 1,504 CPU s
 1,400 CPU s (trtol 3) at tt, against 1,564 s in the sign-off run at trtol 1. The saving is small
 and neither setting holds at every corner, so trtol stays 1.
 
+In the sign-off run of ``.ci/run`` at commit b3fdaf1 the five-code runs took 1,001 to 1,062 CPU s
+(1,027 s at tt) and the whole sign-off run 4,686 CPU s. The reviewer of the slow complements found
+the accepted timepoints within 0.15% of those before, so the drop from 1,541 to 1,638 CPU s comes
+from a lighter load on the machine, part of it from the loop deck, which no longer sweeps the open
+loop at 8,000 points.
+
 The gate windows are now judged on the five-code run itself, which writes the probed nodes to a
 table (the separate gates run of codes 2047 and 2048 at ff_cold took 1,203 CPU s). Its figures at
 ff_cold are the same as those of the separate run.
