@@ -490,7 +490,7 @@ Flip settling with the rebuilt clock generator
 The rebuilt clock generator first ended phi1e on the fast side of the phase-clock shifter's latch
 pair, a few ns earlier than before. The h1 and h3 flips settle until phi1e falls, so the flip error
 at ss_cold grew from 0.182 to 0.228 LSB against its 0.2 LSB row. phi1e now ends on the slow side,
-as in the first circuit, and the flip error is 0.182 LSB again. Its lead over phi1 at ff_cold is
+as in the first circuit, and the flip error is 0.182 LSB again. It comes ahead of phi1 at ff_cold by
 5.4 ns against the 5 ns row, so little margin is left there.
 
 Flip error against the solver settings

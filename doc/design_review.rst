@@ -173,11 +173,11 @@ stages, the inverting output cells and the narrower ground gates.
        at ff_cold).
      - minor
      - phi2e is gated by the side of the pair that falls at the rising clk edge, and both rc
-       delays start from a falling side. phi1e keeps the slow side (5.4 ns lead at ff_cold in
-       the gates run), because the h1 and h3 flips settle until it falls: with phi1e on the fast side
+       delays start from a falling side. phi1e keeps the slow side (5.4 ns ahead of phi1 at ff_cold
+       in the gates run), because the h1 and h3 flips settle until it falls: with phi1e on the fast side
        the flip error at ss_cold grew from 0.18 to 0.23 LSB.
      - The gate check of ``fivecode`` at ff_cold (``early_min_ns``). At the ff, 85 C, 3.0 V crossing
-       (``make crossings``, commit 38d1cce) the lead is 4.96 ns, 0.04 ns short of the 5 ns row,
+       (``make crossings``, commit 38d1cce) the early edge is 4.96 ns ahead, 0.04 ns short of the 5 ns row,
        which is listed under ``crossings`` in ``signoff/pending``.
    * - H2
      - With the line nand driving phi1b directly, phi1 rose 0.3 to 1.0 ns after ready1, while pre
@@ -187,8 +187,8 @@ stages, the inverting output cells and the narrower ground gates.
      - The phase drivers are back to one nand and a driver, the complement is driven from its
        phase, and the nor3's ready1 nmos is 4 um wide.
      - The gate check of ``fivecode`` counts in ``order_violations`` every rising phi1 edge met
-       by a preset line still on, and prints the shortest lead of pre_out's fall and pre_outb's
-       rise over phi1 (``preset_lead_min_ns``, 0.50 to 0.68 ns over the corners and crossings).
+       by a preset line still on, and prints the shortest time by which pre_out's fall and
+       pre_outb's rise come before phi1 (``preset_lead_min_ns``, 0.50 to 0.68 ns over the corners and crossings).
    * - H3
      - The charge floor of 1e-12 C was argued to leave the capacitors untouched. A 0.75 pF unit
        holds less than 1 pC below 1.33 V, so the floor loosens their tolerance too.

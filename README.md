@@ -107,7 +107,7 @@ is extracted from a layout yet.
 | gate drives outside their window, overlaps, order, pulse errors | 0, 0, 0, 0 | 0, 0, 0, 0 | 0, 0, 0, 0 | 0, 0, 0, 0 | 0 at ff_cold | schematic, `fivecode` |
 | shortest phase gap, shortest early edge (ns) | 19.7, 6.7 | 23.4, 8.0 | 23.9, 8.1 | 16.1, 5.4 | 10, 5 at ff_cold | schematic, `fivecode` |
 | slowest level shifter (ns) | 4.4 | 8.2 | 6.1 | 2.9 | 20 at ff_cold | schematic, `fivecode` |
-| preset lead over phi1 (ns) | 0.58 | 0.63 | 0.54 | 0.53 |  | schematic, `fivecode` |
+| preset off ahead of phi1 (ns) | 0.58 | 0.63 | 0.54 | 0.53 |  | schematic, `fivecode` |
 | h1/h3 settling error at the phi1e edge (LSB) | | | 0.023 | | 0.2 | schematic, `flip` |
 | vref current with one supply absent (uA), start after the later supply (us) | 0, 0 | | | | 1, 10 | schematic, `powerup` |
 | OTA phase margin, lowest configuration (deg) | 61.9 | 60.3 | 61.7 | 63.3 | 55 | schematic, `loop` |
