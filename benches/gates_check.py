@@ -435,13 +435,13 @@ def analyze(columns, frames, table=frame_table):
 
     # the output preset must be off before the flip gates close on phi1
     preset_leads = []
-    preset_off = {"pre_out": [b for _, b in drive_intervals["pre_out"]],
-                  "pre_outb": [t for t, d in edges_of("pre_outb") if d > 0]}
+    preset_b = intervals_of("pre_outb")
+    preset_off = ([b for _, b in drive_intervals["pre_out"]], [a for a, _ in preset_b])
     for t_rise in (t for t, d in phase_edges["phi1"] if d > 0):
-        if is_high(drive_intervals["pre_out"], t_rise) or not is_high(intervals_of("pre_outb"), t_rise):
+        if is_high(drive_intervals["pre_out"], t_rise) or not is_high(preset_b, t_rise):
             order_violations += 1
             continue
-        for ends in preset_off.values():
+        for ends in preset_off:
             before = [t for t in ends if t <= t_rise]
             if before and t_rise - before[-1] < PRESET_SPAN_NS:
                 preset_leads.append(t_rise - before[-1])

@@ -19,10 +19,10 @@ cp out 0 2p
 """
 
 
-def gains(tmp_path, gm, offset=0.0):
+def gains(tmp_path, gm, offset=0.0, loop=LOOP):
     """The loop deck's open-loop block and gain lines run on the behavioural ota."""
-    block = LOOP[LOOP.index("* open loop at 0.6"):LOOP.index(".control")]
-    control = LOOP[LOOP.index("* open-loop gain"):LOOP.index("alter vgain acmag = 0")]
+    block = loop[loop.index("* open loop at 0.6"):loop.index(".control")]
+    control = loop[loop.index("* open-loop gain"):loop.index("alter vgain acmag = 0")]
     deck = "\n".join([
         "weak-loop gain of a known amplifier",
         OTA.replace("{offset}", repr(offset)).replace("{gm}", repr(gm)),
@@ -57,10 +57,5 @@ def test_offset_moves_the_levels_a_hundredfold(tmp_path):
 
 
 def test_missing_block_fails(tmp_path):
-    global LOOP
-    saved, LOOP = LOOP, LOOP.replace("vlev_24 lev_24 0 2.4\n", "")
-    try:
-        with pytest.raises(RuntimeError):
-            gains(tmp_path, 1e-4)
-    finally:
-        LOOP = saved
+    with pytest.raises(RuntimeError):
+        gains(tmp_path, 1e-4, loop=LOOP.replace("vlev_24 lev_24 0 2.4\n", ""))
