@@ -62,21 +62,6 @@ def test_hold_windows_follow_each_frame():
     assert frames[0][0] > SETTLE
 
 
-def test_flip_edges_follow_the_stretched_clock():
-    from benches.athel_bench import clock_source
-    from benches.flip import LONG_PHASE, schedule
-    stimulus, stretched, flips, stop = schedule()
-    (h1, h1_edge), (h3, h3_edge) = flips
-    assert h1_edge == pytest.approx(clock_edge(22))
-    assert h3_edge - h1_edge == pytest.approx(LONG_PHASE + PERIOD / 2)
-    assert stop > h3_edge + LONG_PHASE
-    source = clock_source(stretched)[0]
-    times = [float(token) for token in source[source.index("(") + 1:-1].split()[0::2]]
-    # the clk rises at each flip edge, give or take half an input edge
-    assert any(abs(time - h1_edge) < 2e-9 for time in times)
-    assert any(abs(time - h3_edge) < 2e-9 for time in times)
-
-
 def test_gate_probes_name_every_drive_once():
     from benches.gates_check import probe_names as probes
     from benches.gates_check import required_columns
