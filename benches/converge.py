@@ -17,7 +17,7 @@ LIMIT_LSB = 0.05
 FIGURES = {
     "fivecode": ["error_0_lsb", "error_4095_lsb", "error_1365_lsb", "error_2048_lsb", "error_2047_lsb",
                  "max_error_lsb"],
-    "flip": ["flip_h1_lsb", "flip_h3_lsb", "flip_error_lsb"],
+    "flip": ["flip_h1_lsb", "flip_h3_lsb", "sample_h1_lsb", "sample_h3_lsb", "flip_error_lsb"],
 }
 
 
