@@ -52,9 +52,10 @@ finding whose run is not built yet says so and stands in ``signoff/pending``.
      - serious
      - The preset cuts the largest step to 1.2 V, and the OTA is sized for 9.3 V/us into 10.5 pF
        at ss_cold. The error budget sizes the tail for settling from the end of slewing.
-     - ``flip`` at ss_cold: code 4095 (0 + 4095), so h1 flips DAC1 at 0 V (1.2 V down from the
-       preset) and h3 flips DAC2 at 1.8 V, each in a stretched phase, error at the phi1e edge
-       against the settled output. ``supply_ma`` from ``fivecode`` at typical.
+     - ``flip`` at every corner: code 4095 (0 + 4095), so h1 flips DAC1 at 0 V (1.2 V down from
+       the preset) and h3 flips DAC2 at 1.8 V. vout at the phi1e edge and the charge that Cs holds
+       in the gap after phi1 (csa - csb) are each compared with a run whose h1 and h3 phases are
+       stretched. ``supply_ma`` from ``fivecode`` at typical.
    * - R5
      - A 75 dB gain floor leaves V1 short by about 1.08/A after h2, and the gain change over the
        output range bows the INL by 0.66 to 0.77 LSB.
