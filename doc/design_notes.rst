@@ -501,3 +501,58 @@ third of reltol. No five-code error moved by more than 0.017 LSB, but the h3 fli
 -0.182 to -0.205 LSB, past the 0.2 LSB of its row. The row is therefore met only at the signed-off
 solver settings, and the h3 flip at ss_cold needs more settling time or a faster OTA. This is not
 fixed yet.
+
+Cs sample after the flips
+-------------------------
+
+The output after h4 is built from what Cs holds once both of its plates float in the gap after
+phi1, not from vout. The flip bench therefore reads, for h1 and h3 of code 4095 (0 + 4095), both vout
+at the phi1e edge and csa - csb in that gap, and compares each with a second run whose h1 and h3
+high phases last 1.25 us. The two runs go side by side. The gap read sits midway between phi1
+falling and the earlier of phi2 and phi2e rising, found in each run, and the run fails when these
+edges are not within 50 ns of the falling clk edge. Because echo prints six digits (10 uV at 2.4
+V, 0.023 LSB), each reading is printed less its ideal value. The earlier flip figures carried that
+step, so the 0.2048 LSB at ss_hot and the 0.0228 LSB at ss_cold were multiples of it.
+
+On commit 9f4d490 (schematic) every corner misses the 0.2 LSB of the row:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (LSB)
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - vout at the phi1e edge, h1
+     - -0.0207
+     - 0.0134
+     - -0.0234
+     - -0.0109
+   * - vout at the phi1e edge, h3
+     - 0.2276
+     - -0.2207
+     - -0.0091
+     - 0.1889
+   * - Cs sample, h1
+     - -0.0214
+     - 0.0997
+     - -0.0127
+     - -0.0123
+   * - Cs sample, h3
+     - 0.2194
+     - -1.32
+     - -0.6849
+     - 0.2098
+   * - CPU time of both runs (s)
+     - 532
+     - 474
+     - 562
+     - 571
+
+The h3 sample misses by most at the ss corners, and there the right plate is the cause. At ss_hot
+csb stands 0.69 mV higher in the gap of the normal run than in the long one while csa differs by
+0.11 mV, so csb has not settled on its path to vcm when phi1e releases it (0.45 and 0.15 mV at
+ss_cold). Whether cs_cmr or the vcm node itself is the slow part was not measured. At tt and ff_cold
+both plates agree within 0.1 mV, and vout at the phi1e edge of h3 still stands 0.08 to 0.1 mV
+above its settled value.
