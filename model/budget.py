@@ -1,6 +1,7 @@
 """Error, noise and current budget of ATHEL, from which the capacitors and the OTA are sized."""
 
 import math
+from collections import namedtuple
 
 BOLTZMANN = 1.380649e-23
 HOT = 273.15 + 85
@@ -38,6 +39,69 @@ LINEAR_STEP = 0.15              # what is left to settle linearly when slewing e
 # hv switches
 COX = 4.6e-3                    # F/m2, thick gate oxide
 GATE_LENGTH = 0.43e-6
+
+# switch widths in um, nmos or (nmos, pmos)
+Widths = namedtuple("Widths", "cf_reset csa_preset csb_preset cs_out cs_cmr cs_cml cs_sum")
+BUILT = Widths(cf_reset=1, csa_preset=(2, 6), csb_preset=0, cs_out=(2, 6), cs_cmr=2, cs_cml=2, cs_sum=2)
+PROPOSED = Widths(cf_reset=4, csa_preset=(4, 12), csb_preset=4, cs_out=(6, 18), cs_cmr=6, cs_cml=2, cs_sum=2)
+PROPOSED_TRANSFER = PROPOSED._replace(cs_cml=4, cs_sum=4)
+WIDTH_SETS = (("built", BUILT), ("proposed", PROPOSED), ("proposed, transfer 4 um", PROPOSED_TRANSFER))
+RESET_WIDTHS = (1, 2, 4)
+FLIP_BOTTOM = 2
+FLIP_TOP = (2, 6)
+CF_IN = 2
+CF_OUT = (2, 6)
+
+# corners of signoff/athel.limits.toml
+# gap and early edge are the shortest of the five-code run at each corner (commit b3fdaf1)
+Corner = namedtuple("Corner", "vdda temp passives gap early")
+CORNERS = {
+    "tt": Corner(3.3, 27, 1.0, 19.7e-9, 6.7e-9),
+    "ss_hot": Corner(3.0, 85, 1.1, 23.4e-9, 8.0e-9),
+    "ss_cold": Corner(3.0, -20, 1.1, 23.9e-9, 8.1e-9),
+    "ff_cold": Corner(3.6, -20, 0.9, 16.1e-9, 5.4e-9),
+}
+HALF_PERIOD = 250e-9
+# a gate line rises through its driver's pass gate about 5 ns after its phase (cf_rst at ss_hot);
+# its fall is taken as undelayed, which shortens every window
+LINE_DELAY = 5e-9
+
+# on-resistance of one 1 um switch in kohm um, gate at vdda (nmos, l 0.45 um) or at 0 (pmos,
+# l 0.4 um), both ends at 0.6, 1.8 and 2.4 V; printed by benches/switches.sp through signoff sim
+# at each corner
+SWITCH_LEVELS = (0.6, 1.8, 2.4)
+SWITCH_KOHM_UM = {
+    "tt": {"nmos": (1.7731, 4.6395, 1856.6), "pmos": (1.435e10, 13.53, 6.7973)},
+    "ss_hot": {"nmos": (2.6261, 16.988, 1.7331e7), "pmos": (4.8806e7, 15.226, 8.5157)},
+    "ss_cold": {"nmos": (1.7236, 11.814, 6.5792e9), "pmos": (8.2332e11, 13.155, 7.0249)},
+    "ff_cold": {"nmos": (1.281, 2.2772, 7.3412), "pmos": (7.9116e11, 11.95, 5.5965)},
+}
+
+# current of the cf reset pair (two 1 um nmos in series through vcm) against the voltage on cf,
+# from the same deck
+RESET_LEVELS = (0.3, 0.6, 0.9, 1.2, 1.5, 1.8)
+RESET_PAIR_UA = {
+    "tt": (83.131, 158.46, 221.07, 268.73, 301.99, 323.65),
+    "ss_hot": (55.995, 105.97, 145.97, 174.46, 192.77, 204.03),
+    "ss_cold": (84.073, 153.5, 202.16, 231.34, 247.18, 256.01),
+    "ff_cold": (115.17, 220.14, 308.78, 378.64, 430.04, 465.39),
+}
+
+# ota tail and short-circuit transconductance from the same deck; unity-gain frequencies and the
+# lowest phase margin from benches/loop.sp
+Ota = namedtuple("Ota", "tail gm unity_flip unity_transfer margin")
+OTA = {
+    "tt": Ota(142.15e-6, 1.0560e-3, 18.78e6, 10.79e6, 61.9),
+    "ss_hot": Ota(142.89e-6, 0.92258e-3, 19.20e6, 9.60e6, 60.3),
+    "ss_cold": Ota(110.42e-6, 0.96278e-3, 17.60e6, 9.55e6, 61.7),
+    "ff_cold": Ota(147.89e-6, 1.2227e-3, 19.70e6, 12.24e6, 63.3),
+}
+
+# wire and plate loads of the schematics
+VCM = 0.6
+VOUT_WIRE = 0.16e-12            # summer, top level and ota output
+TOP_PLATES = 0.08e-12           # both top plates of the flipped pair
+CF_PLATES = (0.03e-12, 0.035e-12)
 
 
 def ktc(capacitance, temperature=HOT):
@@ -130,6 +194,121 @@ def tail_for_settling(error_lsb=0.2):
     return tail
 
 
+def interpolate(points, values, x):
+    if not points[0] <= x <= points[-1]:
+        raise ValueError(f"{x} lies outside {points[0]} to {points[-1]}")
+    for index in range(1, len(points)):
+        if x <= points[index]:
+            share = (x - points[index - 1]) / (points[index] - points[index - 1])
+            return values[index - 1] + share * (values[index] - values[index - 1])
+
+
+def switch_resistance(corner, device, width, level):
+    """One switch of width um with both ends at level.
+
+    Conductance is interpolated between the measured levels.
+    """
+    if width <= 0:
+        raise ValueError(f"switch width must be positive, got {width} um")
+    conductance = [1 / (kohm_um * 1e3) for kohm_um in SWITCH_KOHM_UM[corner][device]]
+    return 1 / (interpolate(SWITCH_LEVELS, conductance, level) * width)
+
+
+def gate_resistance(corner, width, level):
+    """An nmos of width um, or a transmission gate given as (nmos, pmos) widths."""
+    if isinstance(width, tuple):
+        nmos, pmos = width
+        return 1 / (1 / switch_resistance(corner, "nmos", nmos, level)
+                    + 1 / switch_resistance(corner, "pmos", pmos, level))
+    return switch_resistance(corner, "nmos", width, level)
+
+
+def capacitors(corner):
+    """Pair, cs and cf with the corner's cap_cmim."""
+    scale = CORNERS[corner].passives
+    return PAIR * scale, CS * scale, CF * scale
+
+
+def clip(current, limit):
+    return max(-limit, min(limit, current))
+
+
+def integrate(derivative, state, duration, step=0.1e-9):
+    """Fourth-order Runge-Kutta over duration."""
+    if duration <= 0:
+        raise ValueError(f"a phase must last, got {duration * 1e9:.3g} ns")
+    count = max(1, round(duration / step))
+    h = duration / count
+    for _ in range(count):
+        k1 = derivative(state)
+        k2 = derivative([x + h / 2 * k for x, k in zip(state, k1)])
+        k3 = derivative([x + h / 2 * k for x, k in zip(state, k2)])
+        k4 = derivative([x + h * k for x, k in zip(state, k3)])
+        state = [x + h / 6 * (a + 2 * b + 2 * c + d) for x, a, b, c, d in zip(state, k1, k2, k3, k4)]
+    return state
+
+
+# phase windows, each from its gate line's rise
+def reset_window(corner):
+    return HALF_PERIOD - CORNERS[corner].gap - LINE_DELAY
+
+
+def flip_window(corner):
+    """From the flip gates closing to the phi1e edge, where csb is released."""
+    return HALF_PERIOD - CORNERS[corner].gap - CORNERS[corner].early - LINE_DELAY
+
+
+def transfer_window(corner):
+    """From cs_cml and cf_out closing to the phi2e edge, where cs_sum and cf_in open."""
+    return HALF_PERIOD - CORNERS[corner].gap - CORNERS[corner].early - LINE_DELAY
+
+
+def preset_window(corner):
+    return CORNERS[corner].gap - LINE_DELAY
+
+
+# cf reset
+def rc_residue(voltage, time, resistance, capacitance):
+    if time <= 0 or resistance <= 0 or capacitance <= 0:
+        raise ValueError(f"rc residue needs a positive time, resistance and capacitance, "
+                         f"got {time}, {resistance}, {capacitance}")
+    return voltage * math.exp(-time / (resistance * capacitance))
+
+
+def reset_capacitance(corner):
+    """Cf with the corner's cap_cmim and its two plate loads in series."""
+    first, second = CF_PLATES
+    return capacitors(corner)[2] + first * second / (first + second)
+
+
+def reset_residue(corner, width, voltage=VREF):
+    """Both reset gates alike, in series through vcm, at their resistance with both ends at vcm."""
+    resistance = 2 * switch_resistance(corner, "nmos", width, VCM)
+    return rc_residue(voltage, reset_window(corner), resistance, reset_capacitance(corner))
+
+
+def reset_residue_large_signal(corner, width, voltage=VREF):
+    """As reset_residue, but the discharge down to 0.3 V follows the measured current of the pair.
+
+    With 1.8 V across, the pair passes only 0.6 to 0.8 of its small-signal current, so the first
+    part of the discharge takes longer than the rc gives.
+    """
+    if width <= 0:
+        raise ValueError(f"switch width must be positive, got {width} um")
+    capacitance = reset_capacitance(corner)
+    current = [value * 1e-6 * width for value in RESET_PAIR_UA[corner]]
+    knee = RESET_LEVELS[0]
+    count = 300
+    h = (voltage - knee) / count
+    inverse = [1 / interpolate(RESET_LEVELS, current, knee + index * h) for index in range(count + 1)]
+    large = capacitance * h * (sum(inverse) - (inverse[0] + inverse[-1]) / 2)
+    left = reset_window(corner) - large
+    if left <= 0:
+        raise ValueError(f"the reset window ends {-left * 1e9:.1f} ns before cf is down to {knee} V")
+    resistance = 2 * switch_resistance(corner, "nmos", width, VCM)
+    return rc_residue(knee, left, resistance, capacitance)
+
+
 def supply_table(tail=TAIL_TT):
     rows = [
         ("ota, both sinks at 1.1 times the tail", 2 * SINK_RATIO * tail),
@@ -197,6 +376,25 @@ def main():
     print("\nDNL at the 2730 to 2731 step from h1 settling")
     for label, tail in (("tt", TAIL_TT), ("ss_cold", TAIL_TT * SLOW_COLD_CURRENT)):
         print(f"  {label:8s} {settling_dnl_lsb(tail):.3g} LSB")
+
+    print("\nSwitches and OTA by corner, from benches/switches.sp and benches/loop.sp")
+    print(f"  {'':8s} {'nmos 0.6':>8s} {'nmos 1.8':>8s} {'pmos 1.8':>8s} {'pmos 2.4':>8s} kohm um "
+          f"{'tail':>6s} {'gm':>6s} {'unity h1, h2':>13s} {'margin':>6s}")
+    for corner, ota in OTA.items():
+        nmos, pmos = SWITCH_KOHM_UM[corner]["nmos"], SWITCH_KOHM_UM[corner]["pmos"]
+        print(f"  {corner:8s} {nmos[0]:8.2f} {nmos[1]:8.2f} {pmos[1]:8.2f} {pmos[2]:8.2f} {'':7s} "
+              f"{ota.tail * 1e6:4.0f} uA {ota.gm * 1e3:4.2f} mS {ota.unity_flip / 1e6:5.1f}, "
+              f"{ota.unity_transfer / 1e6:4.1f} MHz {ota.margin:4.1f} deg")
+
+    print(f"\nCf reset residue of {VREF} V at the end of h1 (limit 0.05 LSB): rc, and rc after the "
+          f"measured large-signal start; built {BUILT.cf_reset} um, proposed {PROPOSED.cf_reset} um")
+    for corner in CORNERS:
+        cells = []
+        for width in RESET_WIDTHS:
+            tau = 2 * switch_resistance(corner, "nmos", width, VCM) * reset_capacitance(corner)
+            cells.append(f"{width} um tau {tau * 1e9:4.1f} ns {reset_residue(corner, width) / LSB:8.2g} "
+                         f"{reset_residue_large_signal(corner, width) / LSB:8.2g}")
+        print(f"  {corner:8s} {reset_window(corner) * 1e9:5.1f} ns: " + " | ".join(cells) + " LSB")
 
 
 if __name__ == "__main__":

@@ -44,3 +44,49 @@ def test_settling_tail_meets_its_own_target():
     tail = budget.tail_for_settling()
     assert budget.slew_and_settle(tail * budget.SLOW_COLD_CURRENT)[3] <= 0.2
     assert budget.slew_and_settle((tail - 2e-6) * budget.SLOW_COLD_CURRENT)[3] > 0.2
+
+
+def test_rc_residue_known_answer():
+    assert budget.rc_residue(1.8, 100e-9, 2e3, 10e-12) == pytest.approx(1.8 * math.exp(-5), rel=1e-12)
+    resistance = 2 * 2626.1
+    capacitance = 5.5e-12 + 0.03e-12 * 0.035e-12 / 0.065e-12
+    expected = 1.8 * math.exp(-221.6e-9 / (resistance * capacitance)) / budget.LSB
+    assert budget.reset_residue("ss_hot", 1) / budget.LSB == pytest.approx(expected, rel=1e-3)
+    assert expected == pytest.approx(1.95, rel=0.01)
+
+
+def test_reset_time_constant_matches_schematic():
+    tau = 2 * budget.switch_resistance("ss_hot", "nmos", 1, budget.VCM) * budget.reset_capacitance("ss_hot")
+    assert tau == pytest.approx(29e-9, rel=0.05)
+    assert budget.switch_resistance("ss_hot", "nmos", 4, budget.VCM) == pytest.approx(2626.1 / 4, rel=1e-6)
+
+
+def test_wider_reset_leaves_less_and_large_signal_start_leaves_more():
+    for corner in budget.CORNERS:
+        residues = [budget.reset_residue(corner, width) for width in (1, 2, 4)]
+        assert residues[0] > residues[1] > residues[2]
+        assert budget.reset_residue_large_signal(corner, 1) > budget.reset_residue(corner, 1)
+
+
+def test_transmission_gate_takes_the_stronger_device():
+    gate = budget.gate_resistance("ss_hot", (2, 6), 2.4)
+    pmos = budget.switch_resistance("ss_hot", "pmos", 6, 2.4)
+    assert gate == pytest.approx(pmos, rel=1e-3)
+    assert budget.gate_resistance("ss_hot", (6, 2), 2.4) > 2 * gate
+
+
+def test_garbled_inputs_raise():
+    with pytest.raises(ValueError):
+        budget.switch_resistance("ss_hot", "nmos", -1, budget.VCM)
+    with pytest.raises(ValueError):
+        budget.reset_residue("tt", 0)
+    with pytest.raises(ValueError):
+        budget.reset_residue_large_signal("tt", -4)
+    with pytest.raises(ValueError):
+        budget.rc_residue(1.8, 0.0, 1e3, 5e-12)
+    with pytest.raises(ValueError):
+        budget.integrate(lambda state: [0.0], [0.0], 0.0)
+    with pytest.raises(ValueError):
+        budget.switch_resistance("tt", "nmos", 2, 3.0)
+    with pytest.raises(KeyError):
+        budget.reset_residue("nokit", 4)
