@@ -309,6 +309,42 @@ def reset_residue_large_signal(corner, width, voltage=VREF):
     return rc_residue(knee, left, resistance, capacitance)
 
 
+# ota charge and slewing in h1 and h3
+def flip_charge(level, cs_start, cs):
+    """Charge that the ota delivers from the preset until vout settles at level.
+
+    The flipped pair brings its own charge and the summing node ends where it began, so only the
+    load with its wires, the top plates and cs take charge from the ota.
+    """
+    return (LOAD + VOUT_WIRE + TOP_PLATES) * (level - VREF) + cs * (level - VCM - cs_start)
+
+
+def flip_time_constant(corner):
+    """Closed-loop time constant of h1 or h3, with cs lumped into the load."""
+    pair, cs, _ = capacitors(corner)
+    feedback = pair / (pair + SUM_NODE)
+    load = LOAD + VOUT_WIRE + TOP_PLATES + cs + pair * SUM_NODE / (pair + SUM_NODE)
+    return load / (feedback * OTA[corner].gm), feedback
+
+
+def slewing_time(charge, tail, tau):
+    """Slewing ends where the error is the slew rate times tau, so it lasts Q/I - tau."""
+    if tail <= 0 or tau <= 0:
+        raise ValueError(f"tail and time constant must be positive, got {tail}, {tau}")
+    return max(abs(charge) / tail - tau, 0.0)
+
+
+def flip_slewing(corner, level, cs_start):
+    """Charge, slewing time, tau, time left and the linear error left at phi1e, in volts."""
+    tau, feedback = flip_time_constant(corner)
+    tail = OTA[corner].tail
+    charge = flip_charge(level, cs_start, capacitors(corner)[1])
+    slewing = slewing_time(charge, tail, tau)
+    left = flip_window(corner) - slewing
+    start = min(abs(charge) / (tail * tau), 1.0) * tail / (feedback * OTA[corner].gm)
+    return charge, slewing, tau, left, start * math.exp(-max(left, 0.0) / tau)
+
+
 def supply_table(tail=TAIL_TT):
     rows = [
         ("ota, both sinks at 1.1 times the tail", 2 * SINK_RATIO * tail),
@@ -395,6 +431,16 @@ def main():
             cells.append(f"{width} um tau {tau * 1e9:4.1f} ns {reset_residue(corner, width) / LSB:8.2g} "
                          f"{reset_residue_large_signal(corner, width) / LSB:8.2g}")
         print(f"  {corner:8s} {reset_window(corner) * 1e9:5.1f} ns: " + " | ".join(cells) + " LSB")
+
+    print("\nOTA charge in h1 and h3 from the preset, and slewing at each corner's tail")
+    print(f"  {'':8s} {'':14s} {'step':>6s} {'charge':>8s} {'cs empty':>8s} {'slewing':>8s} {'tau':>6s} "
+          f"{'left':>7s} {'linear error':>12s}")
+    for corner in CORNERS:
+        for label, level in (("h1, h3 code 0", VCM), ("h3 code 4095", VCM + VREF)):
+            charge, slewing, tau, left, error = flip_slewing(corner, level, VREF - VCM)
+            empty = flip_charge(level, 0.0, capacitors(corner)[1])
+            print(f"  {corner:8s} {label:14s} {level - VREF:+5.1f} V {charge * 1e12:+6.2f} pC {empty * 1e12:+6.2f} pC "
+                  f"{slewing * 1e9:5.1f} ns {tau * 1e9:4.1f} ns {left * 1e9:5.1f} ns {error / LSB:9.2g} LSB")
 
 
 if __name__ == "__main__":

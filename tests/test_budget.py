@@ -75,6 +75,14 @@ def test_transmission_gate_takes_the_stronger_device():
     assert budget.gate_resistance("ss_hot", (6, 2), 2.4) > 2 * gate
 
 
+def test_flip_charge_of_known_steps():
+    load = budget.LOAD + budget.VOUT_WIRE + budget.TOP_PLATES
+    assert budget.flip_charge(0.6, 1.2, 5e-12) == pytest.approx(-1.2 * load - 1.2 * 5e-12, rel=1e-12)
+    assert budget.flip_charge(2.4, 0.0, 5e-12) == pytest.approx(0.6 * load + 1.8 * 5e-12, rel=1e-12)
+    assert budget.flip_charge(1.8, 1.2, 5e-12) == pytest.approx(0, abs=1e-20)
+    assert budget.slewing_time(-12e-12, 120e-6, 10e-9) == pytest.approx(90e-9, rel=1e-12)
+
+
 def test_garbled_inputs_raise():
     with pytest.raises(ValueError):
         budget.switch_resistance("ss_hot", "nmos", -1, budget.VCM)
@@ -88,5 +96,7 @@ def test_garbled_inputs_raise():
         budget.integrate(lambda state: [0.0], [0.0], 0.0)
     with pytest.raises(ValueError):
         budget.switch_resistance("tt", "nmos", 2, 3.0)
+    with pytest.raises(ValueError):
+        budget.slewing_time(1e-12, 0.0, 10e-9)
     with pytest.raises(KeyError):
         budget.reset_residue("nokit", 4)
