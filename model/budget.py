@@ -345,6 +345,128 @@ def flip_slewing(corner, level, cs_start):
     return charge, slewing, tau, left, start * math.exp(-max(left, 0.0) / tau)
 
 
+# settling of h1 to h4
+def preset_hold(corner, widths):
+    """Voltage on cs when the preset ends, from 0 V. With csb left floating cs takes no charge."""
+    if widths.csb_preset == 0:
+        return 0.0
+    path = gate_resistance(corner, widths.csa_preset, VREF) + gate_resistance(corner, widths.csb_preset, VCM)
+    return (VREF - VCM) - rc_residue(VREF - VCM, preset_window(corner), path, capacitors(corner)[1])
+
+
+def flip_settling(corner, widths, level, cs_start):
+    """h1 or h3 from the preset: errors of the cs sample at phi1e and of vout and csa at phi1.
+
+    vout drives the load, the flipped pair through its gates into the summing node, and cs through
+    cs_out and cs_cmr to vcm; the ota is one transconductance clipped at the tail current.
+    """
+    pair, cs, _ = capacitors(corner)
+    ota = OTA[corner]
+    load = LOAD + VOUT_WIRE + TOP_PLATES
+    pair_path = gate_resistance(corner, FLIP_BOTTOM, VCM) + gate_resistance(corner, FLIP_TOP, level) / 2
+    cs_path = gate_resistance(corner, widths.cs_out, level) + gate_resistance(corner, widths.cs_cmr, VCM)
+    target = level - VCM
+
+    def network(state, sampling):
+        vout, node, held, sample = state
+        flip = (vout - held - node) / pair_path
+        into_cs = (vout - sample - VCM) / cs_path if sampling else 0.0
+        drive = clip(ota.gm * (VCM - node), ota.tail)
+        return [(drive - flip - into_cs) / load, flip / SUM_NODE, flip / pair, into_cs / cs]
+
+    state = integrate(lambda x: network(x, True), [VREF, VCM, target, cs_start], flip_window(corner))
+    sample_error = state[3] - target
+    state = integrate(lambda x: network(x, False), state, CORNERS[corner].early)
+    return sample_error, state[0] - level
+
+
+def transfer_settling(corner, widths, vout_start, cf_start, held):
+    """h2 or h4: cs, holding held, empties through cs_cml and cs_sum onto cf across the ota.
+
+    Returns the charge left on cs at the phi2e edge as volts at the output; it is lost when cs_sum
+    opens.
+    """
+    _, cs, cf = capacitors(corner)
+    ota = OTA[corner]
+    load = LOAD + VOUT_WIRE
+    level = min(max(VCM + cf_start + held * cs / cf, SWITCH_LEVELS[0]), SWITCH_LEVELS[-1])
+    cf_path = gate_resistance(corner, CF_OUT, level) + gate_resistance(corner, CF_IN, VCM)
+    cs_path = gate_resistance(corner, widths.cs_cml, VCM) + gate_resistance(corner, widths.cs_sum, VCM)
+
+    def network(state):
+        vout, node, feedback, sample = state
+        through_cf = (vout - feedback - node) / cf_path
+        from_cs = (VCM - sample - node) / cs_path
+        drive = clip(ota.gm * (VCM - node), ota.tail)
+        return [(drive - through_cf) / load, (through_cf + from_cs) / SUM_NODE, through_cf / cf, from_cs / cs]
+
+    state = integrate(network, [VCM + vout_start, VCM, cf_start, held], transfer_window(corner))
+    return -cs * state[3] / cf
+
+
+FLIP_CASES = {"h1": (0.0, 0.9), "h3": (0.0, 1.2, 1.8)}
+TRANSFER_CASES = {"h2": ((0.9, 0.0),), "h4": ((0.9, 0.9), (0.0, 1.8))}
+
+
+def settling_rows(corner, widths):
+    """Every case of every phase: phase, v1 or v2, and the errors in LSB."""
+    _, cs, cf = capacitors(corner)
+    start = preset_hold(corner, widths)
+    rows = []
+    for phase, steps in FLIP_CASES.items():
+        for step in steps:
+            sample, vout = flip_settling(corner, widths, VCM + step, start)
+            rows.append((phase, step, sample / LSB, vout / LSB))
+    for phase, cases in TRANSFER_CASES.items():
+        for first, second in cases:
+            if phase == "h2":
+                error = transfer_settling(corner, widths, first, 0.0, first)
+                rows.append((phase, first, error / LSB, None))
+            else:
+                error = transfer_settling(corner, widths, second, first * cs / cf, second)
+                rows.append((phase, second, error / LSB, None))
+    return rows
+
+
+def settling_worst(corner, widths):
+    """Largest error of each phase and their sum, in LSB."""
+    worst = {}
+    for phase, _, error, _ in settling_rows(corner, widths):
+        worst[phase] = max(worst.get(phase, 0.0), abs(error))
+    return worst, sum(worst.values())
+
+
+SETTLING_CODES = (0, 1365, 2047, 2048, 2730, 2731, 4095)
+
+
+def settling_error(corner, widths, y):
+    """Output error of word y left by h1 to h4, in volts, each phase starting settled.
+
+    Cs/Cf is one, so the sample errors of h1 and h3 and the charge left behind in h2 and h4 add
+    at the output as they are.
+    """
+    from model.splitter import check_word, split
+    _, cs, cf = capacitors(corner)
+    first, second = (x * VREF / 4096 for x in split(check_word(y)))
+    start = preset_hold(corner, widths)
+    h1 = flip_settling(corner, widths, VCM + first, start)[0]
+    h2 = transfer_settling(corner, widths, first, 0.0, first)
+    h3 = flip_settling(corner, widths, VCM + second, start)[0]
+    h4 = transfer_settling(corner, widths, second, first * cs / cf, second)
+    return h1 + h2 + h3 + h4
+
+
+def settling_by_code(corner, widths, codes=SETTLING_CODES):
+    """Largest error over the codes and the largest distance from their end-point line, in LSB."""
+    if 0 not in codes or 4095 not in codes:
+        raise ValueError("the end-point line needs codes 0 and 4095")
+    errors = {y: settling_error(corner, widths, y) for y in codes}
+    slope = (errors[4095] - errors[0]) / 4095
+    largest = max(abs(error) for error in errors.values())
+    endpoint = max(abs(errors[y] - errors[0] - y * slope) for y in codes)
+    return largest / LSB, endpoint / LSB
+
+
 def supply_table(tail=TAIL_TT):
     rows = [
         ("ota, both sinks at 1.1 times the tail", 2 * SINK_RATIO * tail),
@@ -441,6 +563,29 @@ def main():
             empty = flip_charge(level, 0.0, capacitors(corner)[1])
             print(f"  {corner:8s} {label:14s} {level - VREF:+5.1f} V {charge * 1e12:+6.2f} pC {empty * 1e12:+6.2f} pC "
                   f"{slewing * 1e9:5.1f} ns {tau * 1e9:4.1f} ns {left * 1e9:5.1f} ns {error / LSB:9.2g} LSB")
+
+    print("\nSettling of h1 to h4 at ss_hot, wcs passives (LSB): cs sample at phi1e and vout at phi1,")
+    print("or charge left on cs at phi2e")
+    sets = [(name, settling_rows("ss_hot", widths)) for name, widths in WIDTH_SETS]
+    for name, widths in WIDTH_SETS:
+        print(f"  {name}: cs holds {preset_hold('ss_hot', widths):.3f} V after the preset")
+    print(f"  {'':10s} " + " ".join(f"{name:>24s}" for name, _ in sets))
+    for index, (phase, step, _, _) in enumerate(sets[0][1]):
+        cells = []
+        for _, rows in sets:
+            _, _, error, vout = rows[index]
+            cells.append(f"{error:+9.4f} {vout:+9.4f}" if vout is not None else f"{error:+9.4f} {'':9s}")
+        print(f"  {phase} {step:3.1f} V " + " ".join(f"{cell:>24s}" for cell in cells))
+
+    print("\nSettling at every corner (limit 0.2 LSB): worst of each phase, their sum, and over codes "
+          f"{', '.join(map(str, SETTLING_CODES))}")
+    print(f"  {'':8s} {'':24s} {'h1':>6s} {'h2':>6s} {'h3':>6s} {'h4':>6s} {'sum':>6s} {'codes':>6s} {'line':>6s}")
+    for corner in CORNERS:
+        for name, widths in WIDTH_SETS:
+            worst, total = settling_worst(corner, widths)
+            largest, endpoint = settling_by_code(corner, widths)
+            print(f"  {corner:8s} {name:24s} " + " ".join(f"{worst[phase]:6.3f}" for phase in ("h1", "h2", "h3", "h4"))
+                  + f" {total:6.3f} {largest:6.3f} {endpoint:6.3f}")
 
 
 if __name__ == "__main__":

@@ -83,6 +83,23 @@ def test_flip_charge_of_known_steps():
     assert budget.slewing_time(-12e-12, 120e-6, 10e-9) == pytest.approx(90e-9, rel=1e-12)
 
 
+def test_settling_falls_with_wider_switches():
+    built = budget.settling_worst("ss_hot", budget.BUILT)[0]
+    proposed = budget.settling_worst("ss_hot", budget.PROPOSED_TRANSFER)[0]
+    assert built["h3"] > 0.2 > proposed["h3"]
+    assert built["h4"] > 0.2 > proposed["h4"]
+    narrow = budget.PROPOSED._replace(cs_cml=2, cs_sum=2)
+    wide = budget.PROPOSED._replace(cs_cml=8, cs_sum=8)
+    assert abs(budget.transfer_settling("ss_hot", wide, 1.8, 0.0, 1.8)) < abs(
+        budget.transfer_settling("ss_hot", narrow, 1.8, 0.0, 1.8))
+
+
+def test_transfer_moves_cs_onto_cf():
+    error = budget.transfer_settling("tt", budget.PROPOSED_TRANSFER, 0.9, 0.0, 0.9)
+    assert abs(error) < 0.01 * budget.LSB
+    assert budget.transfer_settling("tt", budget.PROPOSED_TRANSFER, 0.0, 0.0, 0.0) == pytest.approx(0, abs=1e-12)
+
+
 def test_garbled_inputs_raise():
     with pytest.raises(ValueError):
         budget.switch_resistance("ss_hot", "nmos", -1, budget.VCM)
@@ -98,5 +115,9 @@ def test_garbled_inputs_raise():
         budget.switch_resistance("tt", "nmos", 2, 3.0)
     with pytest.raises(ValueError):
         budget.slewing_time(1e-12, 0.0, 10e-9)
+    with pytest.raises(ValueError):
+        budget.settling_error("tt", budget.PROPOSED, 4096)
+    with pytest.raises(ValueError):
+        budget.settling_by_code("tt", budget.PROPOSED, codes=(0, 2048))
     with pytest.raises(KeyError):
         budget.reset_residue("nokit", 4)
