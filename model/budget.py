@@ -358,7 +358,8 @@ def flip_settling(corner, widths, level, cs_start):
     """h1 or h3 from the preset: errors of the cs sample at phi1e and of vout and csa at phi1.
 
     vout drives the load, the flipped pair through its gates into the summing node, and cs through
-    cs_out and cs_cmr to vcm; the ota is one transconductance clipped at the tail current.
+    cs_out and cs_cmr to vcm. The ota is one transconductance clipped at the tail current; its own
+    poles are left out because the loop deck gives the h1 and h2 loops 84 to 88 degrees of margin.
     """
     pair, cs, _ = capacitors(corner)
     ota = OTA[corner]
