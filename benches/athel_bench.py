@@ -1,5 +1,6 @@
 """Whole-circuit transient of ATHEL in ngspice, the controller run first in Icarus through d_cosim."""
 
+import math
 import os
 import re
 import resource
@@ -24,6 +25,7 @@ CONTROLLER_STEP = 2e-9
 CONTROLLER_VCD = "controller.vcd"
 CONTROLLER_SOURCES = "controller.inc"
 BRIDGE_EDGE = 0.15e-9
+PRINT_DIGITS = 15
 
 # each plate that a flip or a transfer can push past a junction
 PLATES = [
@@ -224,6 +226,22 @@ def controller_sources(changes):
     return lines
 
 
+def measure_lines(measures):
+    """Control lines that take each measure, or each let figure (text "= ..."), and print it."""
+    lines = []
+    for name, text in measures:
+        if text.startswith("= "):
+            lines.append(f"let {name} {text}")
+        else:
+            lines.append(f"meas tran {name} {text}")
+    # echo rounds to 6 digits whatever numdgt says, while print gives a vector's stored value. ngspice
+    # keeps a measure's result to 7 digits, and a let figure to full precision
+    lines.append(f"set numdgt={PRINT_DIGITS}")
+    for name, _ in measures:
+        lines += ['echo -n "@ "', f"print {name}"]
+    return lines
+
+
 def deck(title, stimulus, stop, measures, header, netlist, skew=True, cosim=True, clock=None, probes=(),
          supplies=None):
     supplies = supplies or supply_ramps()
@@ -266,12 +284,7 @@ def deck(title, stimulus, stop, measures, header, netlist, skew=True, cosim=True
         "save " + " ".join(saved),
         f"tran 20n {stop:.6e} 0 {max_step:.1e} uic",
     ]
-    for name, text in measures:
-        if text.startswith("= "):
-            lines.append(f"let {name} {text}")
-        else:
-            lines.append(f"meas tran {name} {text}")
-        lines.append(f'echo "@ {name} $&{name}"')
+    lines += measure_lines(measures)
     lines += [".endc", ".end", ""]
     text = Deck("\n".join(lines))
     if cosim:
@@ -314,22 +327,29 @@ def run(deck_text, folder, name):
 
 
 def parse(text, where="the log"):
-    values = {}
-    for line in text.splitlines():
-        match = re.match(r"^@ (\w+) (\S*)\s*$", line)
-        if not match:
-            continue
-        name, value = match.groups()
-        try:
-            values[name] = float(value)
-        except ValueError:
-            raise RuntimeError(f"measure {name} is not a number in {where}: {value!r}") from None
     for line in text.splitlines():
         # d_cosim only warns when its compiled controller is missing, then runs on undriven
         if "Unable to open input file" in line:
             raise RuntimeError(f"the co-simulated controller did not load in {where}: {line.strip()}")
-        if "no such variable" in line or re.search(r"\bfailed!?$", line):
+        if ("no such variable" in line or "no such vector" in line or "is not available" in line
+                or re.search(r"\bfailed!?$", line)):
             raise RuntimeError(f"a measure failed in {where}: {line.strip()}")
+    values = {}
+    for line in text.splitlines():
+        if not line.startswith("@"):
+            continue
+        match = re.match(r"^@ (\w+) = (\S+)\s*$", line)
+        if not match:
+            raise RuntimeError(f"unread measure line in {where}: {line.strip()!r}")
+        name, value = match.groups()
+        if name in values:
+            raise RuntimeError(f"measure {name} is printed twice in {where}")
+        try:
+            values[name] = float(value)
+        except ValueError:
+            raise RuntimeError(f"measure {name} is not a number in {where}: {value!r}") from None
+        if not math.isfinite(values[name]):
+            raise RuntimeError(f"measure {name} is not finite in {where}: {value!r}")
     return values
 
 

@@ -1,24 +1,72 @@
+import subprocess
+from pathlib import Path
+
 import pytest
 
-from benches.athel_bench import (CMIM_AREA, EPSILON, PERIOD, SETTLE, Stimulus, clock_edge, cmim,
+from benches.athel_bench import (CMIM_AREA, EPSILON, PERIOD, SETTLE, Stimulus, clock_edge, cmim, measure_lines,
                                  parse, require, skew_side, TOP_PLATE_LOAD, UNIT_SIDE)
 from benches.fivecode import CODES, schedule
 
+ROOT = Path(__file__).resolve().parent.parent
+
 
 def test_parse_reads_each_measure():
-    text = "noise\n@ vout_0 6.012e-01\n@ i_vvdda_0 -3.5e-04 \nother line\n"
-    assert parse(text) == {"vout_0": pytest.approx(0.6012), "i_vvdda_0": pytest.approx(-3.5e-4)}
+    text = "noise\n@ vout_0 = 6.012345600000000e-01\n@ i_vvdda_0 = -3.5e-04 \nother line\n"
+    values = parse(text)
+    assert values == {"vout_0": 0.60123456, "i_vvdda_0": -3.5e-4}
 
 
 @pytest.mark.parametrize("text", [
-    "@ vout_0 \nError: &vout_0: no such variable.\n",
-    "@ vout_0 abc\n",
-    "meas tran vout_0 avg v(vout) failed!\n@ vout_0 0.6\n",
-    "Unable to open input file build/ctrl/athel_ctrl_cosim.vvp\n@ vout_0 0.6\n",
+    "@ Note: Simulation executed from .control section\n",
+    "Warning from checkvalid: vector vout_0 is not available or has zero length.\n@ \n",
+    "@ vout_0 = abc\n",
+    "@ vout_0 = 6.0e-01\n@ vout_0 = 6.1e-01\n",
+    "@ vout_0 = nan\n",
+    "@ @ vout_1 = 6.0e-01\n",
+    "@ vout_0 6.012e-01\n",
+    "Error: &vout_0: no such variable.\n@ vout_1 = 0.6\n",
+    "meas tran vout_0 avg v(vout) failed!\n@ vout_0 = 0.6\n",
+    "Unable to open input file build/ctrl/athel_ctrl_cosim.vvp\n@ vout_0 = 0.6\n",
 ])
 def test_parse_rejects_failed_or_garbled_measures(text):
     with pytest.raises(RuntimeError):
         parse(text)
+
+
+def ngspice_measures(tmp_path, measures):
+    circuit = (ROOT / "tests/cases/measure_print.sp").read_text()
+    text = circuit + "\n".join([".control", "tran 10n 1u"] + measure_lines(measures) + [".endc", ".end", ""])
+    (tmp_path / "measure_print.sp").write_text(text)
+    run = subprocess.run(["ngspice", "-b", "measure_print.sp"], cwd=tmp_path, capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout + run.stderr
+    return run.stdout + run.stderr
+
+
+def test_measures_come_back_with_seven_digits_and_let_figures_in_full(tmp_path):
+    log = ngspice_measures(tmp_path, [
+        ("half", "find v(ramp) at=0.5u"),
+        ("end_time", "when v(ramp)=0.617283945617 rise=1"),
+        ("twice", "= half * 2"),
+        ("third", "= 1 / 3"),
+    ])
+    values = parse(log)
+    # 6 digits would give 0.617284 and 1.23457
+    assert values["half"] == 0.6172839
+    assert values["twice"] == pytest.approx(1.2345678, rel=1e-12)
+    assert values["end_time"] == pytest.approx(0.5e-6, rel=1e-6)
+    assert values["third"] == pytest.approx(1 / 3, rel=1e-14)
+
+
+def test_a_failed_measure_in_ngspice_fails_the_parse(tmp_path):
+    log = ngspice_measures(tmp_path, [("half", "find v(ramp) at=0.5u"), ("late", "find v(ramp) at=5u")])
+    with pytest.raises(RuntimeError, match="failed"):
+        parse(log)
+
+
+def test_a_missing_vector_in_ngspice_fails_the_parse(tmp_path):
+    log = ngspice_measures(tmp_path, [("half", "find v(ramp) at=0.5u"), ("ratio", "= half / missing")])
+    with pytest.raises(RuntimeError):
+        parse(log)
 
 
 def test_require_names_what_is_missing():
