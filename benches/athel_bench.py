@@ -73,7 +73,8 @@ class Stimulus:
     """Digital inputs at vddd level, each a list of (time, level) changes."""
 
     def __init__(self, names=None):
-        names = names or ["rst_n", "strobe"] + [f"y{bit}" for bit in range(WORD_BITS)]
+        if names is None:
+            names = ["rst_n", "strobe"] + [f"y{bit}" for bit in range(WORD_BITS)]
         self.levels = {name: [(0.0, 0)] for name in names}
 
     def set(self, name, cycle, level):
@@ -129,7 +130,8 @@ def clock_source(high_times=None, start=SETTLE):
 
 
 def supply_ramps(vdda_start=0.0, vddd_start=0.0, ramp=None):
-    """Supplies and references; vref and vcm are made on the analog supply, so they follow vdda."""
+    """Supplies and references; vref and vcm are made on the analog supply, so they follow vdda. A deck
+    also takes a supply as the text of its source's value, such as "dc {vdd}"."""
     ramp = ramp or RAMP
     return {
         "vdda": (vdda_start, ramp, "{vdd}"),
@@ -243,9 +245,10 @@ def measure_lines(measures):
 
 
 def deck(title, stimulus, stop, measures, header, netlist, skew=True, cosim=True, clock=None, probes=(),
-         supplies=None):
+         supplies=None, extra=(), max_step=None, uic=True):
     supplies = supplies or supply_ramps()
-    max_step, reltol = numerics()
+    default_step, reltol = numerics()
+    max_step = max_step or default_step
     controls = " ".join(f"ctl{bit}" for bit in range(ENABLE_BITS))
     side = skew_side()
     lines = [
@@ -259,7 +262,11 @@ def deck(title, stimulus, stop, measures, header, netlist, skew=True, cosim=True
         f"xdut vdda vddd 0 vref vcm vout pclk {controls} athel_analog",
         # every node starts at 0 and the supplies ramp, so no latch is left at a false operating point
     ]
-    for name, (start, ramp, level) in supplies.items():
+    for name, supply in supplies.items():
+        if isinstance(supply, str):
+            lines.append(f"v{name.replace('_s', '')} {name} 0 {supply}")
+            continue
+        start, ramp, level = supply
         hold = f"{start:.4e} 0 " if start > 0 else ""
         lines.append(f"v{name.replace('_s', '')} {name} 0 pwl(0 0 {hold}{start + ramp:.4e} {level})")
     lines += [
@@ -269,6 +276,7 @@ def deck(title, stimulus, stop, measures, header, netlist, skew=True, cosim=True
     ]
     lines += clock or clock_source()
     lines += stimulus.sources()
+    lines += extra
     if skew:
         # bench capacitor across C2 of each pair; the plate parasitics of C1 and C2 are alike
         for dac in ("d1", "d2"):
@@ -282,7 +290,7 @@ def deck(title, stimulus, stop, measures, header, netlist, skew=True, cosim=True
         f".options reltol={reltol:.3g} trtol=1",
         ".control",
         "save " + " ".join(saved),
-        f"tran 20n {stop:.6e} 0 {max_step:.1e} uic",
+        f"tran 20n {stop:.6e} 0 {max_step:.1e}" + (" uic" if uic else ""),
     ]
     lines += measure_lines(measures)
     lines += [".endc", ".end", ""]

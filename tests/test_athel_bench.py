@@ -209,3 +209,17 @@ def test_edited_deck_keeps_its_controller_run():
     edited = text.replace(".endc", "echo done\n.endc")
     assert edited.controller == text.controller
     assert "trtol=1" in text
+
+
+def test_deck_takes_a_held_supply_extra_lines_and_its_own_step():
+    from benches.athel_bench import deck
+    supplies = {"vdda": "dc {vdd}", "vddd": "dc 0", "vref_s": (1e-6, 2e-6, "1.8"), "vcm_s": "dc 0.6"}
+    text = deck("t", Stimulus([]), 1.0, [], "header.spice", "cells.spice", skew=False, cosim=False,
+                supplies=supplies, extra=[".include state.ic"], max_step=1e-4, uic=False)
+    lines = text.splitlines()
+    assert "vvddd vddd 0 dc 0" in lines and "vvdda vdda 0 dc {vdd}" in lines
+    assert "vvref vref_s 0 pwl(0 0 1.0000e-06 0 3.0000e-06 1.8)" in lines
+    assert ".include state.ic" in lines
+    assert "tran 20n 1.000000e+00 0 1.0e-04" in lines
+    assert not any(line.startswith("vrst_n") for line in lines)
+    assert text.controller is None
