@@ -51,7 +51,7 @@ def schedule():
 
 def first_supplies():
     supplies = supply_ramps()
-    supplies["vddd"] = (f"pwl(0 0 {RAMP:.4e} {{vddd}} {FALL_START:.6e} {{vddd}} {FALL_END:.6e} 0)")
+    supplies["vddd"] = f"pwl(0 0 {RAMP:.4e} {{vddd}} {FALL_START:.6e} {{vddd}} {FALL_END:.6e} 0)"
     return supplies
 
 
