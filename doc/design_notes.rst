@@ -102,6 +102,95 @@ A cross-coupled level shifter keeps any state when both of its inputs are at 0. 
 up by the leakage of a wide off pmos and its coupling to vdda and pulled down by a long nmos gated
 by vddd, pulls the reset side low while vddd is absent, with no static current.
 
+Loss of vddd with vdda up
+-------------------------
+
+The ``vddd_loss`` bench converts 2047 (1023 + 1024) and stops the clock high in bit 0, where DAC1
+charges C2 to vref and DAC2 charges C1 to vss. vddd then falls to 0 in 2 us while vdda, vref and
+vcm stay up. The controller's played outputs keep their levels, and the kit output inverters, which
+lose their supply, take every shifter input to 0. Each shifter then holds its state until the
+leakage of its off pmos lifts the absent node to about 0.8 V and the clamp pulls q low.
+
+This takes milliseconds to seconds, so the bench runs two decks. The first runs the conversion and
+the fall at the usual step cap and writes its last point (``wrnodev``). The second starts from that
+point through ``.ic`` without ``uic``, so that the operating point holds each net at its value and
+solves only the devices' internal nodes. It holds every source at its last level and runs for 2 s
+with a 0.1 ms step cap. In that deck ngspice first stopped with "timestep too small" where the
+clamps let go, each time on the output of a kit inverter (xdut.c0), which vddd at 0 leaves to
+leakage alone. 1 Tohm from each kit inverter output and each shifter's input inverter output to
+vss lets it through. These nets sit at 0 V either way, and the release times agree with those of a
+lone shifter deck without the resistors (7.80 ms at tt, 1.58 s at ss_cold).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - release of every gate line and shifter output after vddd reaches 0 (ms)
+     - 7.84
+     - 0.664
+     - 1,595
+     - 1.30
+   * - vref current while held and after the release (pA)
+     - 0.10, 0.01
+     - 9.0, 4.8
+     - 0.03, 0.02
+     - 3.3, 0.3
+   * - vref current peak at the release (uA)
+     - 6.8
+     - 4.2
+     - 30.0
+     - 10.4
+   * - vref and vss gates of one plate on together (V)
+     - 0.0025
+     - 0.0023
+     - 0.0021
+     - 0.0026
+
+The figures come from ``signoff sim`` at each corner on commit 0e111f9. The release moves the gates
+of the held bit and the phases together, and each vref peak moves at most 6 fC either way. R8 asks
+that each shifter output be low whenever vddd is absent. After a loss this holds only once the clamp
+acts, so the held bit keeps its gates on for up to 1.6 s at ss_cold. The held state is a legal step
+of the frame and draws no current, so the bench binds the vref current and the overlap of a vref and
+a vss gate, and requires only that the release comes within the run.
+
+Gate lines during the supply ramps
+----------------------------------
+
+The ``powerup`` bench writes every switch gate line from time 0 and reads each window of the run:
+the first supply's ramp and settling, the 17 us in which the later supply is still absent, and the
+later supply's ramp with the clocks after it. The enable-gated nmos lines (charging, flip, Cf
+reset, Cs, S1 and preset) stay at 0 V in the absent window at every corner. The S* and Cf lines
+follow their phases while their enables are low, so they are printed only.
+
+While vdda ramps, the phase-clock shifter settles late and the lines behind the e4 enable follow
+the unsettled phases (finding V4 of the design review).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - vdda first: highest line in its ramp (V), longest above 0.5 V (ns)
+     - 0.91, 203
+     - 0.95, 228
+     - 1.12, 253
+     - 0.85, 173
+   * - vddd first: highest line in vdda's ramp (V), longest above 0.5 V (ns)
+     - 0.59, 75
+     - 0.72, 95
+     - 0.39, 0
+     - 0.45, 0
+
+The highest lines are d1_flip and cf_rst. The figures come from ``signoff sim`` at each corner on
+commit f974f28.
+
 Level shifter core nodes
 ------------------------
 
@@ -501,3 +590,11 @@ third of reltol. No five-code error moved by more than 0.017 LSB, but the h3 fli
 -0.182 to -0.205 LSB, past the 0.2 LSB of its row. The row is therefore met only at the signed-off
 solver settings, and the h3 flip at ss_cold needs more settling time or a faster OTA. This is not
 fixed yet.
+
+Measure precision
+-----------------
+
+ngspice's ``echo`` rounds a vector to 6 significant digits whatever ``numdgt`` says, a 10 uV step
+above 1 V. The whole-circuit benches now ``print`` each measure at 15 digits. A ``meas`` result is
+itself stored to 7 significant digits (a 1 uV step at 2.4 V, 0.002 LSB), and a ``let`` figure in
+full, so the five-code errors and the hold moves carry no print step larger than 0.002 LSB.

@@ -82,8 +82,9 @@ finding whose run is not built yet says so and stands in ``signoff/pending``.
      - minor
      - Each level shifter's output is low whenever vddd is absent.
      - ``powerup``, the whole circuit in both supply orders with the later supply 20 us after
-       the first: the vref and vcm currents while one supply is absent, and the start of the
-       beta multiplier after the later supply.
+       the first, at the four corners: the vref and vcm currents and every enable-gated switch
+       gate line while one supply is absent, and the start of the beta multiplier after the later
+       supply. ``vddd_loss`` covers vddd lost with vdda up (see V2).
    * - R9
      - The phi1 enable latches are still transparent when the controller launches the next cycle's
        enables at the rising edge, so with a fast level shifter bit 1 replaces bit 0.
@@ -242,8 +243,13 @@ vddd first, a running case with 12 shifters switching together, and vddd lost wi
      - With vdda up and vddd lost, the absent node stays below 0.13 V for at least 55 us at every
        corner and q holds its last value. The same holds for the detector in each shifter.
      - minor
-     - None yet. R8 and the power-up bench cover vddd absent at power-up only.
-     - Not covered (``vddd_loss_clamp`` in ``signoff/pending``).
+     - None in the circuit. Each clamp acts once its absent node passes about 0.8 V, 0.66 ms
+       (ss_hot) to 1.6 s (ss_cold) after vddd is lost. Until then the shifters hold a state that
+       the frame allows, and the vref current stays below 10 pA.
+     - ``vddd_loss`` at the four corners (commit 0e111f9): 2047 is converted with the clock
+       stopped high in bit 0, vddd falls to 0 in 2 us, and the run follows it for 2 s. Rows
+       ``reference_current_vddd_lost`` (1 uA), ``short_gate_vddd_lost`` (0.5 V) and
+       ``clamp_release_vddd_lost``.
 
 The reviewer found the change sound for R2 (absent stays within 16 uV with vddd up, the kick of 12
 shifters switching together is smaller on the shared node, and the shifter delays move by less
@@ -281,8 +287,11 @@ supply orders, and five-code runs at ss_hot and ss_cold.
        The vref current peak is unchanged, the vcm peak at ss_cold rises from 9.8 to 20 uA.
      - minor
      - None in the circuit; R8 as defined (charging gates, vref current) is unchanged.
-     - Not covered: ``powerup`` probes only the charging gates (``powerup_flip_lines`` in
-       ``signoff/pending``).
+     - ``powerup`` at the four corners (commit f974f28) probes every switch gate line from time
+       0. Row ``gate_lines_without_supply`` holds the enable-gated lines below 0.5 V while one
+       supply is absent (0 V at every corner). ``gate_ramp_v`` and ``gate_ramp_ns`` print the
+       ramp, not bound: with vdda first d1_flip and cf_rst reach 0.85 to 1.12 V and stay above
+       0.5 V for 173 to 253 ns.
    * - V5
      - The first comment said the pass gates close before the keepers let go; the resistor works by
        slowing the complement's edge.
@@ -293,8 +302,10 @@ supply orders, and five-code runs at ss_hot and ss_cold.
      - The benches read each measure from an echo of 6 significant digits, a 10 uV step above 1 V
        (about 0.023 LSB), so 0.068 and 0.046 LSB are three and two steps.
      - minor
-     - Read the measures' own lines, which carry 7 digits. Not done yet.
-     - Not covered (``fivecode_print_digits`` in ``signoff/pending``).
+     - The benches print each measure with ``print`` at 15 digits. ngspice keeps a measure's
+       result to 7 significant digits (a 1 uV step at 2.4 V, 0.002 LSB) and a let figure in full.
+     - ``tests/test_athel_bench.py`` reads a measure of a known ramp back from ngspice at 7 digits
+       and a let figure at full precision (commit 100910f).
 
 The reviewer found no case where a driver passes a wrong level: while an enable and its complement
 disagree every phase that the drivers pass is still, the complement settles 209 to 227 ns before
