@@ -1,5 +1,6 @@
 """Whole-circuit transient of ATHEL in ngspice, the controller run first in Icarus through d_cosim."""
 
+import math
 import os
 import re
 import resource
@@ -24,6 +25,7 @@ CONTROLLER_STEP = 2e-9
 CONTROLLER_VCD = "controller.vcd"
 CONTROLLER_SOURCES = "controller.inc"
 BRIDGE_EDGE = 0.15e-9
+PRINT_DIGITS = 15
 
 # each plate that a flip or a transfer can push past a junction
 PLATES = [
@@ -71,7 +73,8 @@ class Stimulus:
     """Digital inputs at vddd level, each a list of (time, level) changes."""
 
     def __init__(self, names=None):
-        names = names or ["rst_n", "strobe"] + [f"y{bit}" for bit in range(WORD_BITS)]
+        if names is None:
+            names = ["rst_n", "strobe"] + [f"y{bit}" for bit in range(WORD_BITS)]
         self.levels = {name: [(0.0, 0)] for name in names}
 
     def set(self, name, cycle, level):
@@ -127,7 +130,8 @@ def clock_source(high_times=None, start=SETTLE):
 
 
 def supply_ramps(vdda_start=0.0, vddd_start=0.0, ramp=None):
-    """Supplies and references; vref and vcm are made on the analog supply, so they follow vdda."""
+    """Supplies and references; vref and vcm are made on the analog supply, so they follow vdda. A deck
+    also takes a supply as the text of its source's value, such as "dc {vdd}"."""
     ramp = ramp or RAMP
     return {
         "vdda": (vdda_start, ramp, "{vdd}"),
@@ -224,10 +228,27 @@ def controller_sources(changes):
     return lines
 
 
+def measure_lines(measures):
+    """Control lines that take each measure, or each let figure (text "= ..."), and print it."""
+    lines = []
+    for name, text in measures:
+        if text.startswith("= "):
+            lines.append(f"let {name} {text}")
+        else:
+            lines.append(f"meas tran {name} {text}")
+    # echo rounds to 6 digits whatever numdgt says, while print gives a vector's stored value. ngspice
+    # keeps a measure's result to 7 digits, and a let figure to full precision
+    lines.append(f"set numdgt={PRINT_DIGITS}")
+    for name, _ in measures:
+        lines += ['echo -n "@ "', f"print {name}"]
+    return lines
+
+
 def deck(title, stimulus, stop, measures, header, netlist, skew=True, cosim=True, clock=None, probes=(),
-         supplies=None):
+         supplies=None, extra=(), max_step=None, uic=True):
     supplies = supplies or supply_ramps()
-    max_step, reltol = numerics()
+    default_step, reltol = numerics()
+    max_step = max_step or default_step
     controls = " ".join(f"ctl{bit}" for bit in range(ENABLE_BITS))
     side = skew_side()
     lines = [
@@ -241,7 +262,11 @@ def deck(title, stimulus, stop, measures, header, netlist, skew=True, cosim=True
         f"xdut vdda vddd 0 vref vcm vout pclk {controls} athel_analog",
         # every node starts at 0 and the supplies ramp, so no latch is left at a false operating point
     ]
-    for name, (start, ramp, level) in supplies.items():
+    for name, supply in supplies.items():
+        if isinstance(supply, str):
+            lines.append(f"v{name.replace('_s', '')} {name} 0 {supply}")
+            continue
+        start, ramp, level = supply
         hold = f"{start:.4e} 0 " if start > 0 else ""
         lines.append(f"v{name.replace('_s', '')} {name} 0 pwl(0 0 {hold}{start + ramp:.4e} {level})")
     lines += [
@@ -251,6 +276,7 @@ def deck(title, stimulus, stop, measures, header, netlist, skew=True, cosim=True
     ]
     lines += clock or clock_source()
     lines += stimulus.sources()
+    lines += extra
     if skew:
         # bench capacitor across C2 of each pair; the plate parasitics of C1 and C2 are alike
         for dac in ("d1", "d2"):
@@ -264,14 +290,9 @@ def deck(title, stimulus, stop, measures, header, netlist, skew=True, cosim=True
         f".options reltol={reltol:.3g} trtol=1",
         ".control",
         "save " + " ".join(saved),
-        f"tran 20n {stop:.6e} 0 {max_step:.1e} uic",
+        f"tran 20n {stop:.6e} 0 {max_step:.1e}" + (" uic" if uic else ""),
     ]
-    for name, text in measures:
-        if text.startswith("= "):
-            lines.append(f"let {name} {text}")
-        else:
-            lines.append(f"meas tran {name} {text}")
-        lines.append(f'echo "@ {name} $&{name}"')
+    lines += measure_lines(measures)
     lines += [".endc", ".end", ""]
     text = Deck("\n".join(lines))
     if cosim:
@@ -314,22 +335,29 @@ def run(deck_text, folder, name):
 
 
 def parse(text, where="the log"):
-    values = {}
-    for line in text.splitlines():
-        match = re.match(r"^@ (\w+) (\S*)\s*$", line)
-        if not match:
-            continue
-        name, value = match.groups()
-        try:
-            values[name] = float(value)
-        except ValueError:
-            raise RuntimeError(f"measure {name} is not a number in {where}: {value!r}") from None
     for line in text.splitlines():
         # d_cosim only warns when its compiled controller is missing, then runs on undriven
         if "Unable to open input file" in line:
             raise RuntimeError(f"the co-simulated controller did not load in {where}: {line.strip()}")
-        if "no such variable" in line or re.search(r"\bfailed!?$", line):
+        if ("no such variable" in line or "no such vector" in line or "is not available" in line
+                or re.search(r"\bfailed!?$", line)):
             raise RuntimeError(f"a measure failed in {where}: {line.strip()}")
+    values = {}
+    for line in text.splitlines():
+        if not line.startswith("@"):
+            continue
+        match = re.match(r"^@ (\w+) = (\S+)\s*$", line)
+        if not match:
+            raise RuntimeError(f"unread measure line in {where}: {line.strip()!r}")
+        name, value = match.groups()
+        if name in values:
+            raise RuntimeError(f"measure {name} is printed twice in {where}")
+        try:
+            values[name] = float(value)
+        except ValueError:
+            raise RuntimeError(f"measure {name} is not a number in {where}: {value!r}") from None
+        if not math.isfinite(values[name]):
+            raise RuntimeError(f"measure {name} is not finite in {where}: {value!r}")
     return values
 
 
