@@ -50,6 +50,7 @@ DRIVES["cf_in"] = lambda phases, latched: phases["phi2e"] or not latched["samp"]
 DRIVES["cf_out"] = lambda phases, latched: phases["phi2"] or not latched["samp"]
 DRIVES["cf_rst"] = _and("phi1", "d1_flip")
 DRIVES["pre_out"] = _and("pre", "samp")
+DRIVES["cs_pre"] = _and("pre", "samp")
 
 # transmission gates have a complement line; the nmos-only gates have none
 COMPLEMENTED = {f"{dac}_{gate}" for dac in ("d1", "d2") for gate in ("c1ref", "c2ref", "flip")}

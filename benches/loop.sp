@@ -14,7 +14,7 @@ xota_hold vcm sum_hold ox_hold vdda 0 vbp vcp vcn vbn ota
 vinj_hold vout_hold ox_hold dc 0 ac 0
 iinj_hold 0 ox_hold dc 0 ac 0
 xsum_hold sum_hold vout_hold vcm vref csa_hold csb_hold cfa_hold cfb_hold
-+ 0 vdda 0 0 0 vdda vdda 0 0 0 vdda vdda 0 summer
++ 0 vdda 0 0 0 vdda vdda 0 0 0 vdda 0 vdda 0 summer
 xdac1_hold t11_hold t12_hold b1_hold vref vout_hold sum_hold 0 vdda 0 0 vdda 0
 + 0 vdda vdda 0 vdda vdda 0 dac_core
 xdac2_hold t21_hold t22_hold b2_hold vref vout_hold sum_hold 0 vdda 0 0 vdda 0
@@ -26,7 +26,7 @@ xota_flip vcm sum_flip ox_flip vdda 0 vbp vcp vcn vbn ota
 vinj_flip vout_flip ox_flip dc 0 ac 0
 iinj_flip 0 ox_flip dc 0 ac 0
 xsum_flip sum_flip vout_flip vcm vref csa_flip csb_flip cfa_flip cfb_flip
-+ vdda 0 vdda 0 0 0 0 vdda vdda 0 vdda vdda 0 summer
++ vdda 0 vdda 0 0 0 0 vdda vdda 0 vdda 0 vdda 0 summer
 xdac1_flip t11_flip t12_flip b1_flip vref vout_flip sum_flip 0 vdda 0 0 vdda 0
 + 0 vdda 0 vdda 0 vdda 0 dac_core
 xdac2_flip t21_flip t22_flip b2_flip vref vout_flip sum_flip 0 vdda 0 0 vdda 0
@@ -38,7 +38,7 @@ xota_xfer vcm sum_xfer ox_xfer vdda 0 vbp vcp vcn vbn ota
 vinj_xfer vout_xfer ox_xfer dc 0 ac 0
 iinj_xfer 0 ox_xfer dc 0 ac 0
 xsum_xfer sum_xfer vout_xfer vcm vref csa_xfer csb_xfer cfa_xfer cfb_xfer
-+ 0 vdda 0 vdda vdda vdda vdda 0 0 0 vdda vdda 0 summer
++ 0 vdda 0 vdda vdda vdda vdda 0 0 0 vdda 0 vdda 0 summer
 xdac1_xfer t11_xfer t12_xfer b1_xfer vref vout_xfer sum_xfer 0 vdda 0 0 vdda 0
 + 0 vdda vdda 0 vdda vdda 0 dac_core
 xdac2_xfer t21_xfer t22_xfer b2_xfer vref vout_xfer sum_xfer 0 vdda 0 0 vdda 0

@@ -103,13 +103,13 @@ def cells_text(netlist):
 
 def deck(header, cells, config):
     if config == "h1":
-        # cs_out, cs_cmr, cs_cml, cs_sum, cf_in, cf_out, cf_rst, pre
-        summer = f"{ON} {NON} {NOFF} {NOFF} {NOFF} {OFF} {NON} {OFF}"
+        # cs_out, cs_cmr, cs_cml, cs_sum, cf_in, cf_out, cf_rst, pre, cs_pre
+        summer = f"{ON} {NON} {NOFF} {NOFF} {NOFF} {OFF} {NON} {OFF} {NOFF}"
         # s1, s*, flip
         flip1 = f"{OFF} {NOFF} {ON}"
         output = "v(csa,csb)"
     else:
-        summer = f"{OFF} {NOFF} {NOFF} {NOFF} {NON} {ON} {NOFF} {OFF}"
+        summer = f"{OFF} {NOFF} {NOFF} {NOFF} {NON} {ON} {NOFF} {OFF} {NOFF}"
         flip1 = f"{OFF} {NON} {OFF}"
         output = "v(vout)"
     # c1ref, c1gnd, c2ref, c2gnd

@@ -50,7 +50,7 @@ xdrv e0 e0b e1 e1b e2 e2b e3 e3b e4 e4b e5 e5b e6 e6b e7 e7b e8 e8b e9 e9b e10 e
 + phi1 phi1b phi1e phi2 phi2b phi2e pre preb sample
 + g_d1_c1ref g_d1_c1refb g_d1_c1gnd g_d1_c2ref g_d1_c2refb g_d1_c2gnd g_d1_flip g_d1_flipb g_d1_sstar
 + g_d2_c1ref g_d2_c1refb g_d2_c1gnd g_d2_c2ref g_d2_c2refb g_d2_c2gnd g_d2_flip g_d2_flipb g_d2_sstar
-+ g_s1 g_s1b g_cs_out g_cs_outb g_cs_cmr g_cs_cml g_cs_sum g_cf_in g_cf_out g_cf_outb g_cf_rst g_pre_out g_pre_outb
++ g_s1 g_s1b g_cs_out g_cs_outb g_cs_cmr g_cs_cml g_cs_sum g_cf_in g_cf_out g_cf_outb g_cf_rst g_pre_out g_pre_outb g_cs_pre
 + vdda vss drivers
 
 * dacs
@@ -60,7 +60,7 @@ xdac2 d2_top1 d2_top2 d2_bot vref vout sum g_d2_c1ref g_d2_c1refb g_d2_c1gnd g_d
 + g_s1 g_s1b g_d2_sstar g_d2_flip g_d2_flipb vdda vss dac_core
 
 * integrator
-xsum sum vout vcm vref csa csb cfa cfb g_cs_out g_cs_outb g_cs_cmr g_cs_cml g_cs_sum g_cf_in g_cf_out g_cf_outb g_cf_rst g_pre_out g_pre_outb
+xsum sum vout vcm vref csa csb cfa cfb g_cs_out g_cs_outb g_cs_cmr g_cs_cml g_cs_sum g_cf_in g_cf_out g_cf_outb g_cf_rst g_pre_out g_pre_outb g_cs_pre
 + vdda vss summer
 xota vcm sum vout vdda vss vbp vcp vcn vbn ota
 xbias vdda vss vbp vcp vcn vbn bias

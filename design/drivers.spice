@@ -4,7 +4,7 @@
 + phi1 phi1b phi1e phi2 phi2b phi2e pre preb sample
 + d1_c1ref d1_c1refb d1_c1gnd d1_c2ref d1_c2refb d1_c2gnd d1_flip d1_flipb d1_sstar
 + d2_c1ref d2_c1refb d2_c1gnd d2_c2ref d2_c2refb d2_c2gnd d2_flip d2_flipb d2_sstar
-+ s1 s1b cs_out cs_outb cs_cmr cs_cml cs_sum cf_in cf_out cf_outb cf_rst pre_out pre_outb
++ s1 s1b cs_out cs_outb cs_cmr cs_cml cs_sum cf_in cf_out cf_outb cf_rst pre_out pre_outb cs_pre
 + vdda vss
 
 * dac1 charging and flip
@@ -35,6 +35,7 @@ Xcf_in cf_in phi2e e10 e10b vdda vss drivers_or
 Xcf_out cf_out cf_outb phi2 phi2b e10 e10b vdda vss drivers_or2
 Xcf_rst cf_rst phi1 e4 e4b vdda vss drivers_and
 Xpre_out pre_out pre_outb pre preb e10 e10b vdda vss drivers_and2
+Xcs_pre cs_pre pre e10 e10b vdda vss drivers_and
 
 * estimated wire loads inside the block
 Cwire_d1_c1ref d1_c1ref vss 5f
@@ -68,6 +69,7 @@ Cwire_cf_outb cf_outb vss 5f
 Cwire_cf_rst cf_rst vss 5f
 Cwire_pre_out pre_out vss 5f
 Cwire_pre_outb pre_outb vss 5f
+Cwire_cs_pre cs_pre vss 5f
 .ends
 
 * out = phase and enable

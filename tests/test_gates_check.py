@@ -131,6 +131,7 @@ class Bench:
         drives["cs_cml"] = [self.phi2_after(k) for k in (18, 19)]
         drives["cs_sum"] = [self.phi2_after(k, early=True) for k in (18, 19)]
         drives["pre_out"] = [self.pre[18], self.pre[19]]
+        drives["cs_pre"] = [self.pre[18], self.pre[19]]
         drives["cf_in"] = lows_to_highs([(self.phi2e_fall[k], self.phi2_rise[k]) for k in (18, 19)], self.end)
         drives["cf_out"] = lows_to_highs([(self.phi2_fall[k], self.phi2_rise[k]) for k in (18, 19)], self.end)
         for dac, flip in (("d1", 18), ("d2", 19)):
@@ -272,6 +273,20 @@ def test_missing_pulse_is_a_pulse_error():
     bench = Bench()
     bench.set_drive("d2_c2ref", [])
     assert figures(bench)["pulse_errors"] == 1
+
+
+def test_csb_preset_missing_in_h3_is_a_pulse_error():
+    bench = Bench()
+    bench.set_drive("cs_pre", bench.shift([bench.pre[18]], LAG))
+    assert figures(bench)["pulse_errors"] == 1
+
+
+def test_csb_preset_held_through_phi1_is_caught():
+    bench = Bench()
+    bench.set_drive("cs_pre", bench.shift([(bench.pre[18][0], bench.phi1[18][1]), bench.pre[19]], LAG))
+    result = figures(bench)
+    assert result["window_violations"] == 1
+    assert result["pulse_errors"] == 1
 
 
 def test_pulse_in_the_wrong_cycle_is_caught():
