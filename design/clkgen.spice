@@ -101,7 +101,7 @@ XN out in vss vss sg13_hv_nmos w=2.0u l=0.45u ng=1 m=1 ; half the pmos width for
 * the delays are inverting: out is the input delayed and inverted
 .subckt clkgen_delay_early in out vdda vss
 * one rc ramp and one inverter; a chain of slow inverters took four times the simulation steps
-XR in ramp vss rppd w=0.5u l=115u ; 60 kohm, with the cap 9 ns to mid-rail at tt
+XR in ramp vss rppd w=0.5u l=125u ; 65 kohm, with the cap 10 ns to mid-rail at tt and 5 ns or more at ff, 3.0 V, 85 C
 XC ramp vss cap_cmim w=11.3u l=11.3u ; 190 fF, tracks the resistor only loosely, so 7 to 13 ns over the corners
 X1 out ramp vdda vss clkgen_inv
 .ends
