@@ -41,16 +41,16 @@ COX = 4.6e-3                    # F/m2, thick gate oxide
 GATE_LENGTH = 0.43e-6
 
 # switch widths in um, nmos or (nmos, pmos)
-Widths = namedtuple("Widths", "cf_reset csa_preset csb_preset cs_out cs_cmr cs_cml cs_sum")
-BUILT = Widths(cf_reset=1, csa_preset=(2, 6), csb_preset=0, cs_out=(2, 6), cs_cmr=2, cs_cml=2, cs_sum=2)
-PROPOSED = Widths(cf_reset=4, csa_preset=(4, 12), csb_preset=4, cs_out=(6, 18), cs_cmr=6, cs_cml=2, cs_sum=2)
-PROPOSED_TRANSFER = PROPOSED._replace(cs_cml=4, cs_sum=4)
-WIDTH_SETS = (("built", BUILT), ("proposed", PROPOSED), ("proposed, transfer 4 um", PROPOSED_TRANSFER))
+Widths = namedtuple("Widths", "cf_reset csa_preset csb_preset cs_out cs_cmr cs_cml cs_sum cf_in cf_out")
+FIRST_CUT = Widths(cf_reset=1, csa_preset=(2, 6), csb_preset=0, cs_out=(2, 6), cs_cmr=2, cs_cml=2, cs_sum=2,
+                   cf_in=2, cf_out=(2, 6))
+BUILT = Widths(cf_reset=4, csa_preset=(4, 12), csb_preset=4, cs_out=(4, 12), cs_cmr=4, cs_cml=3, cs_sum=6,
+               cf_in=2, cf_out=(2, 6))
+NARROW_SAMPLING = BUILT._replace(cs_out=(2, 6), cs_cmr=2)
+WIDTH_SETS = (("first cut", FIRST_CUT), ("built", BUILT), ("first-cut cs sampling", NARROW_SAMPLING))
 RESET_WIDTHS = (1, 2, 4)
 FLIP_BOTTOM = 2
 FLIP_TOP = (2, 6)
-CF_IN = 2
-CF_OUT = (2, 6)
 
 # corners of signoff/athel.limits.toml
 # gap and early edge are the shortest of the five-code run at each corner (commit b3fdaf1)
@@ -391,7 +391,7 @@ def transfer_settling(corner, widths, vout_start, cf_start, held):
     ota = OTA[corner]
     load = LOAD + VOUT_WIRE
     level = min(max(VCM + cf_start + held * cs / cf, SWITCH_LEVELS[0]), SWITCH_LEVELS[-1])
-    cf_path = gate_resistance(corner, CF_OUT, level) + gate_resistance(corner, CF_IN, VCM)
+    cf_path = gate_resistance(corner, widths.cf_out, level) + gate_resistance(corner, widths.cf_in, VCM)
     cs_path = gate_resistance(corner, widths.cs_cml, VCM) + gate_resistance(corner, widths.cs_sum, VCM)
 
     def network(state):
@@ -546,7 +546,7 @@ def main():
               f"{ota.unity_transfer / 1e6:4.1f} MHz {ota.margin:4.1f} deg")
 
     print(f"\nCf reset residue of {VREF} V at the end of h1 (limit 0.05 LSB): rc, and rc after the "
-          f"measured large-signal start; built {BUILT.cf_reset} um, proposed {PROPOSED.cf_reset} um")
+          f"measured large-signal start; first cut {FIRST_CUT.cf_reset} um, built {BUILT.cf_reset} um")
     for corner in CORNERS:
         cells = []
         for width in RESET_WIDTHS:

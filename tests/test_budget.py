@@ -84,20 +84,20 @@ def test_flip_charge_of_known_steps():
 
 
 def test_settling_falls_with_wider_switches():
-    built = budget.settling_worst("ss_hot", budget.BUILT)[0]
-    proposed = budget.settling_worst("ss_hot", budget.PROPOSED_TRANSFER)[0]
+    built = budget.settling_worst("ss_hot", budget.FIRST_CUT)[0]
+    proposed = budget.settling_worst("ss_hot", budget.BUILT)[0]
     assert built["h3"] > 0.2 > proposed["h3"]
     assert built["h4"] > 0.2 > proposed["h4"]
-    narrow = budget.PROPOSED._replace(cs_cml=2, cs_sum=2)
-    wide = budget.PROPOSED._replace(cs_cml=8, cs_sum=8)
+    narrow = budget.BUILT._replace(cs_cml=2, cs_sum=2)
+    wide = budget.BUILT._replace(cs_cml=8, cs_sum=8)
     assert abs(budget.transfer_settling("ss_hot", wide, 1.8, 0.0, 1.8)) < abs(
         budget.transfer_settling("ss_hot", narrow, 1.8, 0.0, 1.8))
 
 
 def test_transfer_moves_cs_onto_cf():
-    error = budget.transfer_settling("tt", budget.PROPOSED_TRANSFER, 0.9, 0.0, 0.9)
+    error = budget.transfer_settling("tt", budget.BUILT, 0.9, 0.0, 0.9)
     assert abs(error) < 0.01 * budget.LSB
-    assert budget.transfer_settling("tt", budget.PROPOSED_TRANSFER, 0.0, 0.0, 0.0) == pytest.approx(0, abs=1e-12)
+    assert budget.transfer_settling("tt", budget.BUILT, 0.0, 0.0, 0.0) == pytest.approx(0, abs=1e-12)
 
 
 def test_garbled_inputs_raise():
@@ -116,8 +116,8 @@ def test_garbled_inputs_raise():
     with pytest.raises(ValueError):
         budget.slewing_time(1e-12, 0.0, 10e-9)
     with pytest.raises(ValueError):
-        budget.settling_error("tt", budget.PROPOSED, 4096)
+        budget.settling_error("tt", budget.BUILT, 4096)
     with pytest.raises(ValueError):
-        budget.settling_by_code("tt", budget.PROPOSED, codes=(0, 2048))
+        budget.settling_by_code("tt", budget.BUILT, codes=(0, 2048))
     with pytest.raises(KeyError):
         budget.reset_residue("nokit", 4)
