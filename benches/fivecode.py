@@ -23,6 +23,11 @@ SETS = {
 }
 JUMPS = [(2730, 2731), (2047, 2048)]
 RESET_CYCLES = 1
+# a gate line below this has its nmos off at vcm, and above RESET_ON_V its reset is still on
+GATE_OFF_V = 1.0
+RESET_ON_V = 2.0
+CF_VOLTS = "cf_volts"
+CS_VOLTS = "cs_volts"
 SYNC_CYCLES = 2
 FRAME = 20
 WAVES = "waves.txt"
@@ -95,6 +100,22 @@ def jump_steps(outputs, jumps=JUMPS):
     return {(low, high): (outputs[high] - outputs[low]) / step / (high - low) for low, high in jumps}
 
 
+def reset_residues(left, gates, step, on_level):
+    """Cf voltage left near the end of each h1 reset, in steps of the end-point line; each reading must
+    come while the reset gates are still on, so that their closing charge is not in it."""
+    if not (isinstance(step, float) and math.isfinite(step) and step > 0):
+        raise ValueError(f"the end-point step {step!r} is not a positive voltage")
+    if not left or set(left) != set(gates):
+        raise ValueError("every frame needs the Cf voltage and the reset gate level")
+    for index in left:
+        values = (left[index], gates[index])
+        if not all(isinstance(v, float) and math.isfinite(v) for v in values):
+            raise ValueError(f"Cf figures of frame {index} are not finite voltages: {values}")
+        if gates[index] < on_level:
+            raise ValueError(f"the Cf reset of frame {index} is off ({gates[index]:.3f} V) where it is read")
+    return {index: left[index] / step for index in left}
+
+
 def measures(windows, frames, spans, excursions=False):
     """Measures by frame index; excursions adds each frame's own plate and summing-node extremes."""
     lines = []
@@ -112,6 +133,18 @@ def measures(windows, frames, spans, excursions=False):
                               f"min v({plate}) from={first:.6e} to={last + PERIOD:.6e}"))
                 lines.append((f"frame_plate_max_{index}_{plate_index}",
                               f"max v({plate}) from={first:.6e} to={last + PERIOD:.6e}"))
+    # cf as it enters h1, and at the falling clk edge, where its reset has one early edge to go
+    for index, (first, _) in enumerate(frames):
+        h1 = first + HOLD_CYCLES[0] * PERIOD
+        lines.append((f"cf_enter_{index}", f"find {CF_VOLTS} at={h1 - 2e-9:.6e}"))
+        lines.append((f"cf_left_{index}", f"find {CF_VOLTS} at={h1 + PERIOD / 2:.6e}"))
+        lines.append((f"cf_gate_{index}", f"find v(xdut.g_cf_rst) at={h1 + PERIOD / 2:.6e}"))
+        # cs as its preset ends in h1 and h3
+        for flip, cycle in zip(("h1", "h3"), HOLD_CYCLES):
+            start = first + cycle * PERIOD
+            lines.append((f"cs_preset_end_{flip}_{index}",
+                          f"when v(xdut.g_cs_pre)={GATE_OFF_V} fall=1 from={start:.6e} to={start + PERIOD / 2:.6e}"))
+            lines.append((f"cs_preset_{flip}_{index}", f"find {CS_VOLTS} at=$&cs_preset_end_{flip}_{index}"))
     begin, end = frames[0][0], frames[-1][1]
     for supply in ("vvdda", "vvddd", "vvref", "vvcm"):
         for index, (first, last) in enumerate(frames):
@@ -143,6 +176,9 @@ def main(argv):
     probes = probe_names()
     text = deck(f"athel {name} conversion", stimulus, stop, wanted, header, netlist, probes=list(probes))
     text = text.replace(".endc", table_commands(WAVES, probes) + "\n.endc")
+    # a measure takes no difference of two nodes, so cf's voltage is a vector of its own
+    text = text.replace("\nmeas tran ", f"\nlet {CF_VOLTS} = v(xdut.cfb) - v(xdut.cfa)\n"
+                                       f"let {CS_VOLTS} = v(xdut.csa) - v(xdut.csb)\nmeas tran ", 1)
     values, cpu = run(text, folder, name)
     require(values, [name for name, _ in wanted], f"the {name} run")
 
@@ -161,6 +197,9 @@ def main(argv):
     reads = {index: values[f"vout_{index}"] for index in range(frame_count)}
     moves = hold_moves(reads, {index: values[f"hold_max_{index}"] for index in range(frame_count)},
                        {index: values[f"hold_min_{index}"] for index in range(frame_count)}, step)
+
+    residues = reset_residues({index: values[f"cf_left_{index}"] for index in range(frame_count)},
+                              {index: values[f"cf_gate_{index}"] for index in range(frame_count)}, step, RESET_ON_V)
 
     print("figures from the schematic, controller run in Icarus through d_cosim and played into the transistors")
     for code, index in first.items():
@@ -201,6 +240,12 @@ def main(argv):
         print(f"hold_move_{index}_{word}_lsb = {moves[index]:.4f}")
     # the last frame's hold ends with the run, before any next h1
     print(f"hold_move_lsb = {max(moves[index] for index in range(frame_count - 1)):.4f}")
+    for index, word in enumerate(words):
+        print(f"cf_enter_{index}_{word}_v = {values[f'cf_enter_{index}']:.6f}")
+        print(f"cf_left_{index}_{word}_lsb = {residues[index]:.4f}")
+    print(f"cf_residue_lsb = {max(abs(value) for value in residues.values()):.4f}")
+    presets = [values[f"cs_preset_{flip}_{index}"] for flip in ("h1", "h3") for index in range(frame_count)]
+    print(f"cs_preset_min_v = {min(presets):.4f}")
     # gate drives against their windows; a failed check leaves only its own figures out
     try:
         rename_table(folder / WAVES, probes)

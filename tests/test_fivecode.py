@@ -78,3 +78,31 @@ def test_jump_steps_need_every_code():
         jump_steps({0: 0.6, 4095: 2.4, 2730: 1.8, 2047: 1.5, 2048: 1.5004})
     with pytest.raises(ValueError):
         jump_steps({0: 2.4, 4095: 0.6, 2730: 1.8, 2731: 1.8, 2047: 1.5, 2048: 1.5})
+
+
+def test_reset_residue_in_steps_of_the_line():
+    from benches.fivecode import reset_residues
+    left = {0: 10e-6, 1: -0.4 * STEP}
+    gates = {0: 3.3, 1: 3.0}
+    residues = reset_residues(left, gates, STEP, 2.0)
+    assert residues[0] == pytest.approx(10e-6 / STEP, rel=1e-9)
+    assert residues[1] == pytest.approx(-0.4, rel=1e-9)
+    assert reset_residues(left, gates, 2 * STEP, 2.0)[1] == pytest.approx(-0.2, rel=1e-9)
+
+
+def test_reset_read_after_the_gate_fell_fails():
+    from benches.fivecode import reset_residues
+    with pytest.raises(ValueError):
+        reset_residues({0: 1e-6, 1: 1e-6}, {0: 3.3, 1: 0.4}, STEP, 2.0)
+
+
+@pytest.mark.parametrize("left, gates, step", [
+    ({0: 0.0, 1: 1e-6}, {0: 3.3}, STEP),
+    ({}, {}, STEP),
+    ({0: float("nan")}, {0: 3.3}, STEP),
+    ({0: 1e-6}, {0: 3.3}, -STEP),
+])
+def test_missing_or_garbled_reset_figures_fail(left, gates, step):
+    from benches.fivecode import reset_residues
+    with pytest.raises(ValueError):
+        reset_residues(left, gates, step, 2.0)
