@@ -26,8 +26,7 @@ fivecode: all
 	signoff sim $(CONFIG) fivecode --corner $(CORNER)
 
 memory: all
-	mkdir -p runs
-	bash -o pipefail -c 'signoff sim $(CONFIG) memory --corner $(CORNER) | tee runs/memory_$(CORNER).log'
+	$(PYTHON) benches/record.py memory tt ss_hot
 
 converge: all
 	$(PYTHON) benches/converge.py fivecode tt

@@ -26,6 +26,8 @@ PURPOSE = {
     "noise": "A crossing corner of benches/crossings.toml.",
     "flip": "A crossing corner of benches/crossings.toml.",
     "powerup": "A crossing corner of benches/crossings.toml.",
+    "memory": ("Words back to back without reset, each run from reset: 0, 4095, 4095; 4095, 0, 0; 2048, 4095. "
+               "The first frame after each change must match the next refresh frame within 0.1 LSB."),
 }
 
 
@@ -57,12 +59,20 @@ def sample_figures(out, bench, corner):
     return {folder.name.rsplit("_", 1)[-1]: log_figures(folder) for folder in folders}
 
 
+def log_table(folder):
+    """Markdown table lines that a bench printed in its log in folder."""
+    log = Path(folder) / "command.log"
+    if not log.exists():
+        return []
+    return [line.strip() for line in log.read_text(errors="replace").splitlines() if line.startswith("|")]
+
+
 def bench_figures(out, bench, corner):
     """Figures that the bench printed at the nominal corner, in order."""
     return log_figures(Path(out) / "spec" / bench / corner)
 
 
-def report(bench, corner, command, text, wall, values, samples=None, made_on=None, target=None):
+def report(bench, corner, command, text, wall, values, samples=None, made_on=None, target=None, table=()):
     source = ("Schematic, controller run in Icarus and played into the transistors."
               if bench in WHOLE_CIRCUIT else "Schematic.")
     lines = [f"# {bench} at {corner}", "", f"Made by `{command}` (make {target or bench}) on {made_on or commit()}, "
@@ -72,6 +82,8 @@ def report(bench, corner, command, text, wall, values, samples=None, made_on=Non
         return "\n".join(lines) + "\n", False
     lines += ["| figure | value |", "|---|---|"]
     lines += [f"| {name} | {value:g} |" for name, value in values.items()]
+    if table:
+        lines += ["", "As the bench printed it:", ""] + table
     rows = [line for line in text.splitlines() if line.startswith("row ")]
     if rows:
         lines += ["", "Rows as signoff sim judged them at this corner:", ""] + [f"- {row}" for row in rows]
@@ -113,7 +125,7 @@ def main(argv):
         samples = sample_figures(out, bench, corner) if "--samples" in extra else None
         target = "crossings" if config != CONFIG else "mismatch" if "--samples" in extra else bench
         record, ok = report(bench, corner, command, text, wall, bench_figures(out, bench, corner), samples, made_on,
-                            target)
+                            target, log_table(Path(out) / "spec" / bench / corner))
         suffix = "_" + "_".join(option.lstrip("-") for option in extra) if extra else ""
         (runs / f"{bench}_{corner}{suffix}.md").write_text(record)
         print(record)

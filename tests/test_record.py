@@ -41,3 +41,13 @@ def test_a_sample_without_figures_fails_the_record(tmp_path):
     samples = sample_figures(tmp_path, "fivecode", "tt")
     text, ok = report("fivecode", "tt", "sim x", "", 1.0, {"max_error_lsb": 0.2}, samples)
     assert not ok and "no value" in text
+
+
+def test_a_printed_table_is_kept_in_the_record(tmp_path):
+    from benches.record import log_table
+    write_log(tmp_path, "memory", "ss_hot", "| previous word | word |\n|---|---|\n| 0 | 4095 |\nmemory_worst_lsb = 0.05\n")
+    table = log_table(tmp_path / "spec" / "memory" / "ss_hot")
+    assert table == ["| previous word | word |", "|---|---|", "| 0 | 4095 |"]
+    text, ok = report("memory", "ss_hot", "sim x", "", 60.0, {"memory_worst_lsb": 0.05}, table=table)
+    assert ok and "| 0 | 4095 |" in text
+    assert log_table(tmp_path / "none") == []
