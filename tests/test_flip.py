@@ -22,7 +22,7 @@ def read(normal=NORMAL, long=LONG):
 
 
 def edit(text, name, value):
-    lines = [f"@ {name} {value}" if line.startswith(f"@ {name} ") else line for line in text.splitlines()]
+    lines = [f"@ {name} = {value}" if line.startswith(f"@ {name} ") else line for line in text.splitlines()]
     assert lines != text.splitlines()
     return "\n".join(lines) + "\n"
 
@@ -134,7 +134,7 @@ def test_runs_in_the_wrong_order_are_rejected():
 
 
 @pytest.mark.parametrize("text", [
-    NORMAL.replace("@ h1_csa 0.600211", "@ h1_csa 0.6o0211"),
+    NORMAL.replace("@ h1_csa = 0.600211", "@ h1_csa = 0.6o0211"),
     NORMAL + "Error: h3_phi2_rise: no such variable.\n",
     LONG.replace("h1_settled          =  6.000044e-01", "meas tran h1_settled find v(vout) failed!"),
 ])
