@@ -3,7 +3,7 @@
 * clock from the shifter's latch pair
 * each side of the pair falls fast and rises slowly, so the delays and phi2e start from a falling
 * side (clk falls at the falling edge, clkb at the rising edge). phi1e ends on ck, the slow side,
-* because the h1 and h3 flips settle until it falls; its lead over phi1 is still 5.4 ns at
+* because the h1 and h3 flips settle until it falls; its lead over phi1 is still 6.0 ns at
 * ff_cold
 Xck ck clkb vdda vss clkgen_inv_line
 Xckb ckb clk vdda vss clkgen_inv_line
