@@ -26,11 +26,12 @@ HANDOFF = FALL_END + 1e-6
 HOLD = 2.0
 HOLD_STEP = 1e-4
 # with vddd at 0 the kit output inverters and the shifters' input inverters leave their outputs to
-# leakage alone, and ngspice stops on those nets where the clamps let go. 1 Tohm to vss on each
-# settles the solver and leaves the nets at 0 V, where their leakage holds them
+# leakage alone, and ngspice stops on those nets where the clamps let go. 1 Gohm to vss on each
+# settles the solver and leaves the nets at 0 V, where their leakage holds them; 1 Tohm still
+# stopped at ss_cold
 FLOATING = [f"xdut.c{bit}" for bit in range(ENABLE_BITS)] + ["xdut.cpclk"]
 FLOATING += [f"xdut.xl{bit}.in" for bit in range(ENABLE_BITS)] + ["xdut.xlpclk.in"]
-LEAK = "1e12"
+LEAK = "1e9"
 GATE_OFF = 0.5
 SHIFTERS = [f"xdut.e{bit}" for bit in range(ENABLE_BITS)] + ["xdut.pclkh"]
 ABSENT = [f"xdut.xl{bit}.absent" for bit in range(ENABLE_BITS)] + ["xdut.xlpclk.absent"]
