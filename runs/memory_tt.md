@@ -1,19 +1,20 @@
-# Memory run at tt
+# memory at tt
 
-Made by `make memory` on commit 461cac0 (`signoff sim signoff/athel.toml memory --corner tt`), with
-the gain-boosted OTA. Schematic, controller run in Icarus and played into the transistors, one
-thread for each of the three runs, 3,259 CPU s in all. Each run starts from reset and converts its
-words back to back without reset. A first frame is the first conversion after the word changed,
-and the refresh frame is the next conversion of the same word. Both are averaged over their hold,
-from one cycle after h4 to cycle 16 of the next frame, so each window spans the next frame's clear.
+Made by `sim signoff/athel.toml memory --corner tt --out /work/main/build/record/memory_tt` (make memory) on commit 3eca5af with uncommitted changes, 2026-12-22. Schematic, controller run in Icarus and played into the transistors. Wall time 66 min.
+
+Words back to back without reset, each run from reset: 0, 4095, 4095; 4095, 0, 0; 2048, 4095. The first frame after each change must match the next refresh frame within 0.1 LSB.
+
+| figure | value |
+|---|---|
+| memory_worst_lsb | 0.0705 |
+| cpu_s | 4453.5 |
+
+As the bench printed it:
 
 | previous word | word | first frame (V) | refresh frame (V) | difference (LSB) |
 |---|---|---|---|---|
-| 0 | 4095 | 2.410290 | 2.410330 | -0.091 |
-| 4095 | 4095 | 2.410330 | 2.410330 | +0.000 |
-| 4095 | 0 | 0.609019 | 0.608982 | +0.084 |
-| 0 | 0 | 0.608982 | 0.608982 | +0.000 |
-| 2048 | 4095 | 2.410320 | 2.410330 | -0.023 |
-
-Worst difference after a change 0.091 LSB, within 0.1 LSB. The first record (commit f7e7c59, with
-the OTA before its gain boosting) gave 0.378 LSB.
+| 0 | 4095 | 2.408013 | 2.408041 | -0.064 |
+| 4095 | 4095 | 2.408041 | 2.408042 | -0.002 |
+| 4095 | 0 | 0.606802 | 0.606771 | +0.071 |
+| 0 | 0 | 0.606772 | 0.606774 | -0.006 |
+| 2048 | 4095 | 2.408035 | 2.408041 | -0.014 |

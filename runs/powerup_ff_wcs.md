@@ -1,6 +1,6 @@
 # powerup at ff_wcs
 
-Made by `sim benches/crossings.toml powerup --corner ff_wcs --out /work/main/build/record/powerup_ff_wcs` (make crossings) on commit 38d1cce, 2026-12-21. Schematic, controller run in Icarus and played into the transistors. Wall time 3 min.
+Made by `sim benches/crossings.toml powerup --corner ff_wcs --out /work/main/build/record/powerup_ff_wcs` (make crossings) on commit 3eca5af with uncommitted changes, 2026-12-22. Schematic, controller run in Icarus and played into the transistors. Wall time 8 min.
 
 A crossing corner of benches/crossings.toml.
 
@@ -9,11 +9,28 @@ A crossing corner of benches/crossings.toml.
 | vdda_first_vref_ua | 0 |
 | vdda_first_vcm_ua | 0 |
 | vdda_first_start_us | 0 |
+| vdda_first_gate_first_ramp_v | 0.838 |
+| vdda_first_gate_first_ramp_ns | 175.4 |
+| vdda_first_gate_absent_v | 0 |
+| vdda_first_gate_absent_ns | 0 |
+| vdda_first_gate_later_ramp_v | 0 |
+| vdda_first_gate_later_ramp_ns | 0 |
+| vdda_first_following_absent_v | 3.3 |
 | vddd_first_vref_ua | 0 |
 | vddd_first_vcm_ua | 0 |
 | vddd_first_start_us | 0 |
+| vddd_first_gate_first_ramp_v | 0 |
+| vddd_first_gate_first_ramp_ns | 0 |
+| vddd_first_gate_absent_v | 0 |
+| vddd_first_gate_absent_ns | 0 |
+| vddd_first_gate_later_ramp_v | 0.5175 |
+| vddd_first_gate_later_ramp_ns | 65.5 |
+| vddd_first_following_absent_v | 0 |
 | vref_absent_ua | 0 |
 | vcm_absent_ua | 0 |
 | charging_gate_absent_v | 0 |
+| gate_absent_v | 0 |
+| gate_ramp_v | 0.838 |
+| gate_ramp_ns | 175.4 |
 | start_later_us | 0 |
-| cpu_s | 151.1 |
+| cpu_s | 177.8 |

@@ -1,6 +1,6 @@
 # startup at ff_hot_low
 
-Made by `sim benches/crossings.toml startup --corner ff_hot_low --out /work/main/build/record/startup_ff_hot_low` (make crossings) on commit 38d1cce, 2026-12-21. Schematic. Wall time 0 min.
+Made by `sim benches/crossings.toml startup --corner ff_hot_low --out /work/main/build/record/startup_ff_hot_low` (make crossings) on commit 3eca5af with uncommitted changes, 2026-12-22. Schematic. Wall time 0 min.
 
 A crossing corner of benches/crossings.toml.
 

@@ -1,6 +1,6 @@
 # startup at ss_bcs
 
-Made by `sim benches/crossings.toml startup --corner ss_bcs --out /work/main/build/record/startup_ss_bcs` (make crossings) on commit 38d1cce, 2026-12-21. Schematic. Wall time 0 min.
+Made by `sim benches/crossings.toml startup --corner ss_bcs --out /work/main/build/record/startup_ss_bcs` (make crossings) on commit 3eca5af with uncommitted changes, 2026-12-22. Schematic. Wall time 0 min.
 
 A crossing corner of benches/crossings.toml.
 
