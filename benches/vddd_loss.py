@@ -1,6 +1,7 @@
 """Whole circuit losing vddd in the middle of a conversion while vdda, vref and vcm stay up."""
 
 import re
+import resource
 import sys
 from pathlib import Path
 
@@ -26,12 +27,14 @@ HANDOFF = FALL_END + 1e-6
 HOLD = 2.0
 HOLD_STEP = 1e-4
 # with vddd at 0 the kit output inverters and the shifters' input inverters leave their outputs to
-# leakage alone, and ngspice stops on those nets where the clamps let go. 1 Gohm to vss on each
-# settles the solver and leaves the nets at 0 V, where their leakage holds them; 1 Tohm still
-# stopped at ss_cold
+# leakage alone, and ngspice stops on those nets where the clamps let go. a resistor to vss on each
+# settles the solver and leaves the nets at 0 V, where their leakage holds them. neither value holds
+# at every corner (1 Tohm stopped at ss_cold, 1 Gohm at ss_hot), so the hold deck takes the second
+# where the first stops
 FLOATING = [f"xdut.c{bit}" for bit in range(ENABLE_BITS)] + ["xdut.cpclk"]
 FLOATING += [f"xdut.xl{bit}.in" for bit in range(ENABLE_BITS)] + ["xdut.xlpclk.in"]
-LEAK = "1e9"
+LEAKS = ("1e9", "1e12")
+STOPPED = "Timestep too small"
 GATE_OFF = 0.5
 SHIFTERS = [f"xdut.e{bit}" for bit in range(ENABLE_BITS)] + ["xdut.pclkh"]
 ABSENT = [f"xdut.xl{bit}.absent" for bit in range(ENABLE_BITS)] + ["xdut.xlpclk.absent"]
@@ -77,8 +80,14 @@ def final_controls(vcd_text):
     return lines
 
 
-def leaks():
-    return [f"rleak{index} {net} 0 {LEAK}" for index, net in enumerate(FLOATING)]
+def leaks(ohms):
+    return [f"rleak{index} {net} 0 {ohms}" for index, net in enumerate(FLOATING)]
+
+
+def stopped(log):
+    """True when ngspice gave up on a step, as opposed to any other failure."""
+    path = Path(log)
+    return path.exists() and STOPPED in path.read_text(errors="replace")
 
 
 def held_state(text):
@@ -144,12 +153,23 @@ def main():
     (folder / "held").mkdir(parents=True, exist_ok=True)
     (folder / "held" / STATE).write_text("\n".join(state) + "\n")
     held_clock = ["vclk clk_s 0 dc {vddd}", "rclk clk_s clk 50", f"cclk clk 0 {PIN_LOAD}"]
-    text = deck("athel vddd lost, held", Stimulus([]), HOLD, [], header, netlist, skew=False, cosim=False,
-                clock=held_clock, supplies=held_supplies(), probes=probes,
-                extra=controls + leaks() + [f".include {STATE}"],
-                max_step=HOLD_STEP, uic=False)
-    text = text.replace(".endc", f"{table}\n.endc")
-    _, cpu_held = run(text, folder / "held", "vddd_loss")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    for ohms in LEAKS:
+        text = deck("athel vddd lost, held", Stimulus([]), HOLD, [], header, netlist, skew=False, cosim=False,
+                    clock=held_clock, supplies=held_supplies(), probes=probes,
+                    extra=controls + leaks(ohms) + [f".include {STATE}"],
+                    max_step=HOLD_STEP, uic=False)
+        text = text.replace(".endc", f"{table}\n.endc")
+        try:
+            run(text, folder / "held", "vddd_loss")
+        except RuntimeError:
+            if ohms == LEAKS[-1] or not stopped(folder / "held" / "vddd_loss.log"):
+                raise
+            print(f"the hold deck stopped with {ohms} ohm on the floating nets, so it runs again with the next value")
+            continue
+        print(f"held_leak_ohm = {float(ohms):g}")
+        break
+    cpu_held = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
 
     try:
         columns = supply_lines.join(supply_lines.load(folder / "conversion" / supply_lines.TABLE, LINES),

@@ -98,3 +98,13 @@ def test_figures_stop_where_no_gate_was_on():
     result = vddd_loss.figures(table)
     assert result["held"][0] < vddd_loss.GATE_OFF
     assert set(result) == {"held"}
+
+
+def test_only_a_step_stop_counts_as_stopped(tmp_path):
+    from benches.vddd_loss import stopped
+    log = tmp_path / "vddd_loss.log"
+    log.write_text('doAnalyses: TRAN:  Timestep too small; time = 0.000562486, timestep = 1.25e-16: trouble with node "xdut.c0"\n')
+    assert stopped(log)
+    log.write_text("Error: no such vector v(xdut.e0)\n")
+    assert not stopped(log)
+    assert not stopped(tmp_path / "none.log")
