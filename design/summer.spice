@@ -25,7 +25,7 @@ xpcso csa cs_outb vout vdda sg13_hv_pmos w=12u l=0.4u
 xncsr csb cs_cmr vcm vss sg13_hv_nmos w=4u l=0.45u
 
 * cs right plate held at vcm during the preset, so that cs starts h1 and h3 near vref - vcm
-xncsp csb cs_pre vcm vss sg13_hv_nmos w=4u l=0.45u ; with xnpc, 1.03 of the 1.2 V within the preset at ss_hot
+xncsp csb cs_pre vcm vss sg13_hv_nmos w=4u l=0.45u ; with xnpc, 1.02 of the 1.2 V within the preset at ss_hot
 
 * cs left plate to vcm in h2 and h4
 xncsl csa cs_cml vcm vss sg13_hv_nmos w=3u l=0.45u ; half the width of xncss, so that csb dips at most 0.75 V under vcm in h4

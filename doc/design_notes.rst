@@ -74,6 +74,48 @@ offset at 8.9 LSB (20.4 before), and the held output moved by up to 0.64 LSB. Th
 alone, four to eight times wider, left the estimate at 122.5 to 124 uV. The gates are back at their
 earlier widths. Why the wider gates bent 1365, whose V1 is 0 like the end points, was not traced.
 
+With the Cf reset mended (see five codes at ss_hot) the wider gates were tried again, in scratch
+copies with the Cs sampling gates at 4/12 um and 4 um or 6/18 um and 6 um. The bend was still there,
+so it does not come from the reset. Both gates four times wider put 1365 at 1.27 LSB at tt and the
+held output moved by 0.14 LSB. The sum-side gate alone at 16 um put 1365 at 1.48 LSB at tt and 2047
+at 0.65 LSB at ss_hot, and with it at 2 um the same circuit gave 0.33 LSB at tt. The vout-side gate
+alone at 8/24 um kept the five codes within 0.48 LSB at every corner run (tt, ss_hot, ff_cold) but
+moved the held output by 0.10 to 0.13 LSB against the 0.1 LSB of the hold row, through the glitch
+where the h1 enables reach its driver (see the hold glitch). A likely cause of the sum-side bend,
+not shown, is that cfa floats from the phi2e edge while cfb still follows vout until phi2 falls,
+so every move of vout in those 9 ns reaches Cf in the ratio of cfa's parasitic to Cf, and the
+junction of a wide gate on cfa raises that ratio.
+
+Cs sampling branch against noise
+--------------------------------
+
+With Cs preset to vref - vcm, h1 of code 0 takes Cs from 1.2 V to 0, through cs_out and cs_cmr.
+At their first widths (2/6 um and 2 um) the flip bench left the Cs sample of h1 0.86 LSB short at
+ss_hot, where the error budget gives 1.2 LSB. The five codes do not show it, because codes 0, 4095
+and 1365 all have V1 = 0, but 2731 (0 + 2731) against 2730 (1365 + 1365) would. Three times wider
+gates left 0.06 LSB, but the OTA noise that the wider branch passes onto Cs raised the noise
+estimate from 127.0 to 132.4 uV at tt (``ota_sample_uv`` from 48.6 to 61.4 uV). The gates are now
+twice as wide, which leaves 0.11 LSB at ss_hot and ss_cold in the flip bench and raises the estimate
+to 130.6 uV at tt. The wider Cf gates that could take that back bend the codes or the hold (see
+output noise), so the noise estimate is about 3.6 uV higher than before.
+
+csb under vcm in the h4 transfer
+--------------------------------
+
+In h2 and h4 cs_cml takes csa to vcm while cs_sum joins csb to the summing node. Cs holds up to
+1.8 V, and while csa falls faster than the OTA can hold the summing node, csb is pulled under vcm
+by the share of the step that falls across cs_sum. With both gates at 4 um, csb reached -0.34 V at
+ss_hot, past the -0.3 V of the plate row. cs_cml is now half the width of cs_sum (3 and 6 um), and
+csb stays above -0.14 V.
+
+Early edge at the crossing corners
+----------------------------------
+
+At ff devices, 3.0 V and 85 C the early edge led by 4.96 ns against 5 ns. The early delay's
+resistor is now 65 kohm (60 kohm before), which moves every early edge about 10% later: 7.35 ns at
+tt and 5.98 ns at ff_cold in the scratch runs. phi1 and phi2 start as much later, so each flip has
+about 0.6 ns less to settle before phi1e falls.
+
 Loop and noise decks without a DC path
 --------------------------------------
 
@@ -118,8 +160,13 @@ solves only the devices' internal nodes. It holds every source at its last level
 with a 0.1 ms step cap. In that deck ngspice first stopped with "timestep too small" where the
 clamps let go, each time on the output of a kit inverter (xdut.c0), which vddd at 0 leaves to
 leakage alone. 1 Tohm from each kit inverter output and each shifter's input inverter output to
-vss lets it through. These nets sit at 0 V either way, and the release times agree with those of a
-lone shifter deck without the resistors (7.80 ms at tt, 1.58 s at ss_cold).
+vss let it through, until the sign-off run of commit 3eca5af stopped the same way at ss_cold at
+1.595 s. 1 Gohm let ss_cold, tt and ff_cold through but stopped at ss_hot at 0.56 ms. Neither value
+holds at every corner, so the hold deck runs with 1 Gohm and, where ngspice stops on a step, again
+with 1 Tohm, and prints the value that ran (``held_leak_ohm``). The bench fails if both stop or
+the deck fails in any other way. These nets sit at 0 V either way, and the release times agree
+with those of a lone shifter deck without the resistors (7.84 ms against 7.80 ms at tt, 1.595 s
+against 1.58 s at ss_cold).
 
 .. list-table::
    :header-rows: 1
@@ -536,18 +583,72 @@ decks). The five-code errors moved by less than 0.02 LSB and vout by a common 5 
 Five codes at ss_hot
 --------------------
 
-At ss_hot the five codes miss by 3.47 LSB (1365 at +3.47, 2048 at +1.29, 2047 at +1.72), because
-code 4095 comes out low. Scratch runs of the first two frames (codes 0 and 4095) at tt and ss_hot
-show where. DAC2 ends the conversion of 4095 at 1.80029 V above its value for code 0 at ss_hot
-against 1.80044 V at tt, so the DAC is not the cause. After the h3 flip vout has risen by 0.76 mV
-more than that at tt but by only 0.16 mV at ss_hot, and the h4 transfer loses another 0.56 mV more
-at ss_hot than at tt, so 4095 ends 1.19 mV (2.7 LSB) short. The summing node moves by about the
-same amount at both corners (-0.24 and -0.28 mV between codes 0 and 4095).
+At ss_hot the five codes missed by 3.36 LSB (1365 at +3.36, 2048 at +1.57, 2047 at +1.98) and
+2730/2731 stepped by -0.55 LSB, so the DAC was not monotonic there. Reading codes 0, 4095 and 1365
+node by node at tt and ss_hot (copies of commit f2a6693) showed three causes in the output cycles.
 
-Three changes were tried on the whole circuit. A gain-boosted OTA (95 dB or more at every corner,
-branch ota) gave 3.46 LSB, a half-size S1 gave 3.48 LSB, and the flip bench at ss_hot gives an h3
-settling error of -0.34 LSB with the present OTA (-0.20 LSB with the boosted one), too little to
-explain the loss. The cause is not found yet.
+- Cf was not fully reset in h1. It enters h1 holding the previous output (1.81 V after 4095), and
+  the two 1 um reset gates, in series through vcm, have a time constant near 29 ns at ss_hot
+  against 20 ns at tt. 1.5 to 1.9 mV was left when cf_rst opened (8 uV at tt, 0.05 mV at
+  ss_cold), so 1365, which follows 4095 in the run, came out 1.2 mV high. This is the memory of
+  review finding R3 at the slow-hot corner, which ``make memory`` had run at tt only.
+- The Cs preset did nothing. cs_cmr follows phi1e alone, so in the preset csb floated and rode up
+  with csa, and Cs held about 9 mV. When phi1 rose, cs_cmr pulled csb 1.2 V down to vcm, which
+  dragged vout and the summing node and left the OTA to charge Cs through the whole step.
+- The h3 flip and the h4 transfer were still moving when they ended. Cs charged through cs_out and
+  cs_cmr with a time constant near 27 ns, and the h4 transfer emptied Cs through two 2 um gates.
+
+The output cycles now follow the error budget (``make budget``, which takes the switch resistances
+and the OTA's current and transconductance at each corner from the ``switches`` deck):
+
+- The reset gates are 4 um, a 7 ns time constant at ss_hot. ``fivecode`` prints the Cf voltage at
+  the falling clk edge of every h1, while the reset is still on (``cf_residue_lsb``).
+- A 4 um nmos on its own line (cs_pre, pre and samp) holds csb at vcm while csa is preset, and the
+  csa preset gates are as wide as the output preset. Cs holds 1.02 V of the 1.2 V as the preset
+  ends at ss_hot (``cs_preset_min_v``).
+- The Cs sampling gates are twice as wide (cs_out 4/12 um, cs_cmr 4 um), and the transfer gates
+  are 3 um (cs_cml) and 6 um (cs_sum).
+
+Levers were tried on the five-code bench at ss_hot (scratch copies of commit f2a6693 with the
+changes, the error of the worst code on the end-point line):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - ss_hot (LSB)
+     - Other corners (LSB)
+   * - As built before
+     - 3.36
+     - 0.42 (tt)
+   * - 4 um reset, csb preset, csa preset 4/12 um
+     - 0.39
+     -
+   * - The same with Cs sampling gates three times wider (6/18 um, 6 um)
+     - 0.16
+     - 0.27 (tt), 0.39 (ff_cold)
+   * - The same with transfer gates 4 and 4 um
+     - 0.07, but csb falls to -0.34 V in h4
+     -
+   * - The same with transfer gates 2 and 4 um
+     - 0.05
+     - 0.37 (ff_cold)
+   * - The same with transfer gates 3 and 6 um
+     - 0.10
+     - 0.37 (ff_cold)
+   * - Sampling gates as before, transfer gates 3 and 6 um
+     - 0.21
+     - 0.49 (ff_cold)
+   * - As built: sampling gates 4/12 um and 4 um, transfer gates 3 and 6 um (sign-off run of
+       commit 3eca5af)
+     - 0.12
+     - 0.33 (tt), 0.19 (ss_cold), 0.44 (ff_cold)
+
+The wide sampling gates raised the noise estimate by about 5 uV and the narrow ones left the Cs
+sample of h1 0.86 LSB short at ss_hot (see the Cs sampling branch below), so the sampling gates sit
+between the two. ``make splitjump`` at ss_hot now steps by 0.98 LSB (2730 to 2731) and 1.00 LSB
+(2047 to 2048), and ``make memory`` at ss_hot leaves every first frame within 0.034 LSB of its
+refresh frame.
 
 Crossing corners
 ----------------
@@ -560,6 +661,13 @@ codes, the gate check and the power-up bench pass at all three. Three figures mi
 sign-off corners meet: the noise estimate at ff_hot_low is 130.1 uV against 120 uV, the early
 edge at ff_hot_low leads by 4.96 ns against 5 ns, and the h3 flip at ff_wcs leaves 0.273 LSB
 against 0.2 LSB (0.114 LSB with the OTA before its boosting). None of them is mended yet.
+
+With the output cycles mended and the longer early delay (``make crossings`` on commit 3eca5af)
+the early edge at ff_hot_low leads by 5.54 ns and the flip at ff_wcs leaves 0.105 LSB, both met,
+and the five codes stay within 0.07 to 0.38 LSB. The noise estimate is now 134.0 uV at ff_hot_low
+and 122.3 uV at ss_bcs, both over 120 uV, and at ff_hot_low the held vout moves by 0.21 LSB, the
+hold glitch where the h1 enables reach their drivers (0.27 LSB on commit 38d1cce, before the slow
+complements; it was not listed then). These three stay open.
 
 Complement lines ahead of their phases
 --------------------------------------
@@ -588,8 +696,11 @@ Flip error against the solver settings
 ``make converge`` reran the five codes at tt and the flip at ss_cold with half the step cap and a
 third of reltol. No five-code error moved by more than 0.017 LSB, but the h3 flip error moved from
 -0.182 to -0.205 LSB, past the 0.2 LSB of its row. The row is therefore met only at the signed-off
-solver settings, and the h3 flip at ss_cold needs more settling time or a faster OTA. This is not
-fixed yet.
+solver settings, and the h3 flip at ss_cold needs more settling time or a faster OTA.
+
+With the output cycles mended (``make converge`` on commit 3b512db) the five codes at tt move by
+at most 0.017 LSB and every flip figure at ss_cold by at most 0.0025 LSB, and the flip at ss_cold
+is 0.118 LSB with either setting.
 
 Cs sample after the flips
 -------------------------
@@ -645,6 +756,9 @@ csb stands 0.69 mV higher in the gap of the normal run than in the long one whil
 ss_cold). Whether cs_cmr or the vcm node itself is the slow part was not measured. At tt and ff_cold
 both plates agree within 0.1 mV, and vout at the phi1e edge of h3 still stands 0.08 to 0.1 mV
 above its settled value.
+
+With the output cycles mended (the sign-off run of commit 3eca5af) the worst figure is 0.074,
+0.105, 0.118 and 0.056 LSB at tt, ss_hot, ss_cold and ff_cold, each on the h3 flip or its sample.
 
 Measure precision
 -----------------

@@ -43,9 +43,9 @@ finding whose run is not built yet says so and stands in ``signoff/pending``.
      - Cf has a gate on each plate. It is cut off from the summing node and vout in h1 and h3, reset
        with both plates at vcm in h1, and floats in h3.
      - ``make memory`` (0, 4095, 4095, 0, 0 and 2048, 4095 without reset, each first frame
-       against the next refresh frame within 0.1 LSB). Recorded at tt on commit 461cac0, with the
-       gain-boosted OTA: up to 0.091 LSB after a full-scale change (0.378 LSB on commit f7e7c59,
-       before the boosting).
+       against the next refresh frame within 0.1 LSB). Recorded at tt and ss_hot on commit
+       3eca5af: up to 0.071 and 0.034 LSB after a full-scale change (0.091 LSB at tt on commit
+       461cac0, where ss_hot was not run, see R14).
    * - R4
      - The tail current that a beta multiplier gives at ss_cold slews too slowly for the 1.74 V h1
        step before the preset, leaving 77 LSB.
@@ -128,13 +128,12 @@ finding whose run is not built yet says so and stands in ``signoff/pending``.
        error follows V1 at about -1.4 LSB per volt, the finite-gain loss of the h2 transfer that
        falls on V1 alone.
      - serious
-     - None built. With the rebuilt logic the steps at tt are within 0.1 LSB of one LSB with the
-       64 to 79 dB OTA. A gain-boosted OTA is on the branch ota (see the design notes, OTA gain).
-     - ``make splitjump`` (commit 461cac0, gain-boosted OTA, runs/splitjump_*.md): steps of
-       0.82 LSB (2730 to 2731) and 0.98 LSB (2047 to 2048) at tt, -0.55 and 0.52 LSB at ss_hot, a
-       miss that follows the ss_hot bend of the five codes (``split_jump_runs`` in
-       ``signoff/pending``). With the OTA before its boosting (commit b5a305f) they were 1.09 and
-       0.93 LSB at tt and -0.20 and 0.50 LSB at ss_hot.
+     - Both output cascodes of the OTA are gain-boosted, for 93.7 dB or more at every corner (see
+       the design notes, OTA gain), and the output cycles settle at ss_hot (R14 to R16).
+     - ``make splitjump`` (commit 3eca5af, runs/splitjump_*.md): steps of 0.91 LSB (2730 to 2731)
+       and 0.98 LSB (2047 to 2048) at tt, 0.98 and 1.00 LSB at ss_hot, within 0.3 LSB of one LSB.
+       With the output cycles before R14 to R16 (commit 461cac0) the ss_hot steps were -0.55 and
+       0.52 LSB.
 
 Review of the rebuilt logic and drivers
 ---------------------------------------
@@ -249,8 +248,9 @@ vddd first, a running case with 12 shifters switching together, and vddd lost wi
        the frame allows, and the vref current stays below 10 pA.
      - ``vddd_loss`` at the four corners (commit 0e111f9): 2047 is converted with the clock
        stopped high in bit 0, vddd falls to 0 in 2 us, and the run follows it for 2 s. Rows
-       ``reference_current_vddd_lost`` (1 uA), ``short_gate_vddd_lost`` (0.5 V) and
-       ``clamp_release_vddd_lost``.
+       ``reference_current_vddd_lost`` (1 uA) and ``short_gate_vddd_lost`` (0.5 V). The release
+       time is printed (``gate_release_ms``) and binds nothing, because the held state is a legal
+       one and draws no current.
 
 The reviewer found the change sound for R2 (absent stays within 16 uV with vddd up, the kick of 12
 shifters switching together is smaller on the shared node, and the shifter delays move by less
@@ -313,3 +313,58 @@ disagree every phase that the drivers pass is still, the complement settles 209 
 the next phase edge, cf_in, cf_out and cf_outb stay within 13 mV of their levels through the hold
 (cf_out sagged by 112 mV before), cf_in still falls 7.0 to 11.0 ns before pre rises (R10), the
 latches are untouched (R9), and with one supply absent every line is the same as before (R8).
+
+Review of the output cycles
+---------------------------
+
+Codes 0, 4095 and 1365 were read node by node at tt and ss_hot on the schematic (copies of commit
+f2a6693), against the plan's output cycles.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R14
+     - Cf's h1 reset (two 1 um nmos gates against 5.5 pF at wcs) leaves 1.5 to 1.9 mV of a 1.81 V
+       previous output at ss_hot (8 uV at tt, 0.05 mV at ss_cold), so 1365 after 4095 comes out
+       1.2 mV high: 3.36 LSB on the end-point line, and 2730/2731 not monotonic.
+     - serious
+     - 4 um reset gates, a 7 ns time constant at ss_hot (``make budget``).
+     - ``fivecode`` prints the Cf voltage at the falling clk edge of every h1, with the reset still
+       on (``cf_residue_lsb``), and row ``cf_reset_residue`` holds it within 0.05 LSB at every
+       corner: 0.0000 LSB at every corner in the sign-off run of commit 3eca5af (1.5 to 1.9 mV, about 4 LSB, at ss_hot before). ``make memory`` at tt and ss_hot (commit 3eca5af): first frames within 0.071 and 0.034 LSB of their refresh frames.
+   * - R15
+     - csb floats during the preset and rides up with csa, so Cs holds about 9 mV. When phi1
+       starts, csb is pulled 1.2 V down to vcm, which drags vout from 1.80 to 1.57 V and the
+       summing node to +1.41 V (h1 after code 0) or -0.21 V (h3 of 4095), and leaves the OTA to
+       charge Cs through the whole step.
+     - serious
+     - A 4 um nmos on its own line (cs_pre, pre and samp) holds csb at vcm while csa is preset, and
+       the csa preset gates are as wide as the output preset.
+     - ``fivecode`` prints the Cs voltage as each preset ends (``cs_preset_min_v``): 1.02 V of the 1.2 V at ss_hot and 1.12 to 1.16 V at the other corners (commit 3eca5af). The
+       gate check holds cs_pre to the preset window and counts a missing pulse. ``sum_min_v`` and
+       the plate rows.
+   * - R16
+     - At ss_hot the h3 flip and the h4 transfer of 4095 are still moving when they end. At the Cs
+       sampling edge vout still rises by 11 uV/ns and csa trails it by 0.29 mV, and at the end of
+       h4 vout still rises by 13 uV/ns.
+     - serious
+     - The error budget follows h1 to h4 with the Cs branch at each corner. The Cs sampling gates
+       are twice as wide (4/12 um, 4 um), and the transfer gates 3 um (cs_cml) and 6 um (cs_sum),
+       with cs_cml the narrower so that csb stays above -0.3 V in h4. The wider sampling branch
+       raises the noise estimate by about 3.6 uV (see the design notes, Cs sampling branch).
+     - ``flip`` at every corner, on vout and on the Cs sample: 0.056 to 0.118 LSB, worst at ss_cold (commit 3eca5af). ``five_code_error`` at every
+       corner on the schematic: 0.33, 0.12, 0.19 and 0.44 LSB at tt, ss_hot, ss_cold and ff_cold (3.36 LSB at ss_hot before). ``make splitjump`` at ss_hot: steps of 0.98 and 1.00 LSB.
+   * - R17
+     - Rows of the project's own judged at one corner hid misses: the flip row was judged at
+       ss_cold alone and gave 0.2048 LSB at ss_hot, and the memory run was recorded at tt alone and
+       hid R14.
+     - minor
+     - Every row of the project's own is judged at every corner, the gate rows and the power-up
+       rows included.
+     - ``signoff/athel.toml``, read for every row: no row of the project's own names a corner.

@@ -58,7 +58,7 @@ phi2 while clk is low.
 | 0 to 4 | y is latched, split into x1 (the smaller member) and x2, and both switching vectors are computed | previous output held |
 | 5 | C1 and C2 of both DACs cleared to vss | S1 closed |
 | 6 to 17 | bit i = cycle - 6, LSB first: C1 (t = +1) or C2 (t = -1) charged to vref or vss, S* opened at the falling clk edge, ahead of phi1 | S1 shares the charge |
-| 18 | h1: vout and Cs preset to vref in the gap before phi1, DAC1 flipped around the OTA, Cs samples vout, Cf reset | h2: Cs transferred onto Cf |
+| 18 | h1: vout and Cs's left plate preset to vref in the gap before phi1, with Cs's right plate held at vcm, then DAC1 flipped around the OTA, Cs samples vout, Cf reset | h2: Cs transferred onto Cf |
 | 19 | h3: preset, DAC2 flipped, Cs samples | h4: Cs added onto Cf, vout = vcm + (Cs/Cf)(V1 + V2) |
 
 Without a new strobe, a refresh frame starts 20 cycles after the last one and converts the held
@@ -79,7 +79,7 @@ OTA) in cycles 1 to 4, in reset and before the first strobe.
 | d1_flip | phi1 | DAC1 flip (h1) and the Cf reset |
 | d2_c1ref, d2_c1gnd, d2_c2ref, d2_c2gnd | phi1 | DAC2 charging gates |
 | d2_flip | phi1 | DAC2 flip (h3) |
-| samp | phi1 | Cs sampling, output preset, Cf cut off (h1 and h3) |
+| samp | phi1 | Cs sampling, output and Cs preset, Cf cut off (h1 and h3) |
 | s1 | phi2 | S1 charge sharing (cycles 5 to 17) |
 | xfer | phi2 | Cs transfer (h2 and h4) |
 
@@ -89,56 +89,64 @@ falling clk edge, ahead of phi1. In a flip cycle it follows phi2 alone.
 ## Results
 
 Every figure below is from the schematic (transistors with estimated wire loads and junction
-areas) unless it says model, and was printed by the full `signoff run signoff/athel.toml` of
-`.ci/run` on a clean clone of commit b3fdaf1 (eight cores, one thread for each simulation). Nothing
-is extracted from a layout yet.
+areas) unless it says model, and was printed by a full `signoff run signoff/athel.toml` on a clean
+clone of commit 3eca5af (eight cores, one thread for each simulation, with the record runs below
+sharing the machine, so its CPU times are high). Nothing is extracted from a layout yet.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit | Source |
 |---|---|---|---|---|---|---|
-| five-code error, end-point line (LSB) | 0.42 | 3.36 | 0.90 | 0.46 | 1 | schematic, `fivecode` |
-| errors of 1365, 2048, 2047 (LSB) | 0.42, 0.29, 0.31 | 3.36, 1.57, 1.98 | 0.77, 0.87, 0.90 | 0.46, 0.26, 0.31 |  | schematic, `fivecode` |
-| offset at code 0 (LSB), gain error (%) | 20.4, 0.10 | 18.7, 0.03 | 17.9, 0.05 | 22.5, 0.11 |  | schematic, `fivecode` |
-| supply current, vdda + vddd (mA) | 0.419 | 0.416 | 0.324 | 0.442 | 0.45 at tt | schematic, `fivecode` |
-| vref and vcm currents (uA) | 2.0, -0.9 | 2.1, -0.9 | 2.1, -0.9 | 1.9, -0.8 |  | schematic, `fivecode` |
-| summing node, lowest and highest (V) | -0.21, 1.49 | -0.13, 1.48 | -0.24, 1.49 | -0.24, 1.50 |  | schematic, `fivecode` |
-| capacitor plates, lowest and highest (V) | -0.21, 2.54 | -0.16, 2.53 | -0.24, 2.53 | -0.24, 2.55 | -0.3, vdda + 0.3 | schematic, `fivecode` |
-| largest move of a held vout until the next h1 (LSB) | 0.07 | 0.05 | 0.05 | 0.07 | 0.1 | schematic, `fivecode` |
-| five-code run, CPU s | 1,027 | 1,001 | 1,060 | 1,062 | 1,200 in the plan | schematic, `fivecode` |
-| gate drives outside their window, overlaps, order, pulse errors | 0, 0, 0, 0 | 0, 0, 0, 0 | 0, 0, 0, 0 | 0, 0, 0, 0 | 0 at ff_cold | schematic, `fivecode` |
-| shortest phase gap, shortest early edge (ns) | 19.7, 6.7 | 23.4, 8.0 | 23.9, 8.1 | 16.1, 5.4 | 10, 5 at ff_cold | schematic, `fivecode` |
-| slowest level shifter (ns) | 4.4 | 8.2 | 6.1 | 2.9 | 20 at ff_cold | schematic, `fivecode` |
-| preset off ahead of phi1 (ns) | 0.58 | 0.63 | 0.54 | 0.53 |  | schematic, `fivecode` |
-| h1/h3 settling error at the phi1e edge (LSB) | | | 0.023 | | 0.2 | schematic, `flip` |
-| vref current with one supply absent (uA), start after the later supply (us) | 0, 0 | | | | 1, 10 | schematic, `powerup` |
-| OTA phase margin, lowest configuration (deg) | 61.9 | 60.3 | 61.7 | 63.3 | 55 | schematic, `loop` |
+| five-code error, end-point line (LSB) | 0.33 | 0.12 | 0.19 | 0.44 | 1 | schematic, `fivecode` |
+| errors of 1365, 2048, 2047 (LSB) | 0.33, 0.23, 0.25 | 0.12, 0.03, 0.02 | 0.19, 0.06, 0.07 | 0.44, 0.33, 0.39 |  | schematic, `fivecode` |
+| offset at code 0 (LSB), gain error (%) | 15.4, 0.09 | 14.7, 0.09 | 14.1, 0.08 | 15.7, 0.11 |  | schematic, `fivecode` |
+| supply current, vdda + vddd (mA) | 0.418 | 0.415 | 0.323 | 0.441 | 0.45 at tt | schematic, `fivecode` |
+| vref and vcm currents (uA) | 3.0, -0.9 | 3.1, -0.9 | 3.2, -0.9 | 2.8, -0.8 |  | schematic, `fivecode` |
+| summing node, lowest and highest (V) | 0.02, 1.64 | 0.02, 1.57 | -0.04, 1.63 | 0.04, 1.66 |  | schematic, `fivecode` |
+| capacitor plates, lowest and highest (V) | -0.17, 2.59 | -0.16, 2.57 | -0.15, 2.57 | -0.18, 2.61 | -0.3, vdda + 0.3 | schematic, `fivecode` |
+| largest move of a held vout until the next h1 (LSB) | 0.06 | 0.05 | 0.04 | 0.06 | 0.1 | schematic, `fivecode` |
+| Cf voltage near the end of any h1 reset (LSB) | 0.0000 | 0.0000 | 0.0000 | 0.0000 | 0.05 | schematic, `fivecode` |
+| Cs voltage as the preset ends, lowest (V) | 1.12 | 1.02 | 1.11 | 1.16 | 1.2 ideal | schematic, `fivecode` |
+| five-code run, CPU s | 1,516 | 1,457 | 1,591 | 1,570 | 1,200 in the plan | schematic, `fivecode` |
+| gate drives outside their window, overlaps, order, pulse errors | 0, 0, 0, 0 | 0, 0, 0, 0 | 0, 0, 0, 0 | 0, 0, 0, 0 | 0 | schematic, `fivecode` |
+| shortest phase gap, shortest early edge (ns) | 19.7, 7.4 | 23.4, 8.8 | 23.9, 8.9 | 16.1, 6.0 | 10, 5 | schematic, `fivecode` |
+| slowest level shifter (ns) | 4.4 | 8.5 | 6.1 | 2.9 | 20 | schematic, `fivecode` |
+| preset off ahead of phi1 (ns) | 0.45 | 0.46 | 0.40 | 0.43 |  | schematic, `fivecode` |
+| h1/h3 flip: vout at the phi1e edge and Cs sample, worst (LSB) | 0.074 | 0.105 | 0.118 | 0.056 | 0.2 | schematic, `flip` |
+| vref current with one supply absent (uA), gate lines (V), start after the later supply (us) | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 1, 0.5, 10 | schematic, `powerup` |
+| OTA phase margin, lowest configuration (deg) | 61.4 | 60.1 | 61.3 | 62.6 | 55 | schematic, `loop` |
 | OTA open-loop gain at 1 Hz, lowest over 0.6 to 2.4 V (dB) | 106.0 | 102.8 | 114.4 | 93.7 | 85 in the budget | schematic, `loop` |
 | bias start-up after vdda at 90% (us) | 0 | 0 | 0 | 0 | 10 | schematic, `startup` |
-| output noise at 85 C (uV rms) | 127.0 | 128.5 | 128.5 | 126.8 | 120 | estimate from .noise, `noise` |
+| output noise at 85 C (uV rms) | 130.6 | 131.9 | 131.9 | 130.6 | 120 | estimate from .noise, `noise` |
 | controller mismatches, all 4096 codes | 0 | | | | 0 | Icarus, `ctrl` |
 | controller outputs unknown after reset | 0 | | | | 0 | Icarus, `ctrl` |
 | residual epsilon squared at epsilon 0.0025, 4096 codes (LSB) | 0.023 | | | | | model, `make budget` |
 
-The whole sign-off run took 1,080 s of wall time and 4,686 CPU s (78 CPU minutes) on eight cores,
-within the 200 CPU minutes that let it end within 100 minutes on two. The CPU time of a run
-depends on the load of the machine. The five-code run of commit 44c89a3, whose steps differ from
-these by less than 0.2%, took 1,541 to 1,638 CPU s in its own sign-off run, and the loop deck then
-swept the OTA's open loop at 8,000 points.
+When vddd is lost with vdda up, in bit 0 of a conversion (`vddd_loss`, the same run, with ss_cold
+from a run of commit 3b512db), the vref current stays below 10 pA and no vref and vss gate of one
+plate are on together (2.6 mV at most). The level shifters hold their last state, which the frame
+allows, until their clamps act 0.66 ms (ss_hot), 1.3 ms (ff_cold), 7.8 ms (tt) or 1.6 s (ss_cold)
+after vddd is gone.
 
-Records made outside CI, each under `runs/` with the commit that made it, are in the table below. All but the excursion and
-mismatch records have the gain-boosted OTA, and all were made before the slow complements of samp
-and d1_flip, which move no five-code error by more than 0.02 LSB.
+The five-code runs took 1,457 to 1,591 CPU s in that run, against 1,001 to 1,062 s in the sign-off
+run of commit b3fdaf1 on an unloaded machine. The CPU time of a run depends on the load of the
+machine, and the whole sign-off run of commit 3eca5af took 10,311 CPU s (172 CPU minutes) beside the
+record runs.
+
+Records made outside CI, each under `runs/` with the commit that made it, are in the table below.
 
 | Record | Make target, commit | Figures |
 |---|---|---|
-| split jumps, 2730 to 2731 and 2047 to 2048 | `make splitjump`, 461cac0 | steps of 0.82 and 0.98 LSB at tt, -0.55 and 0.52 LSB at ss_hot, against 1 ± 0.3 LSB |
+| split jumps, 2730 to 2731 and 2047 to 2048 | `make splitjump`, 3eca5af | steps of 0.91 and 0.98 LSB at tt, 0.98 and 1.00 LSB at ss_hot, against 1 ± 0.3 LSB |
+| words back to back without reset | `make memory`, 3eca5af | first frames within 0.071 LSB (tt) and 0.034 LSB (ss_hot) of their refresh frames (0.1) |
+| half the step cap and a third of reltol | `make converge`, 3b512db | five codes at tt move by at most 0.017 LSB, the flip at ss_cold by 0.0025 LSB (0.05) |
+| crossing corners | `make crossings`, 3eca5af | every block works, five codes within 0.07 to 0.38 LSB, flip within 0.11 LSB, early edge 5.54 ns at ff, 3.0 V, 85 C; misses: noise 134.0 uV there and 122.3 uV at ss on bcs passives, held vout moves 0.21 LSB at ff, 3.0 V, 85 C |
 | full-scale steps, plate extremes | `make excursion`, b5a305f | -0.16 to 2.53 V at ss_hot, -0.24 to 2.56 V at ff_cold |
-| half the step cap and a third of reltol | `make converge`, 38d1cce and 461cac0 | five codes at tt move by at most 0.0061 LSB, the flip at ss_cold by 0.0000 LSB |
-| words back to back without reset | `make memory`, 461cac0 | first frames within 0.091 LSB of their refresh frames (0.1) |
 | kit mismatch models, three samples | `make mismatch`, 69fa383 | five codes at tt within 0.558 to 0.584 LSB |
-| crossing corners | `make crossings`, 38d1cce (loop 42ca2da) | every block works; at ff, 3.0 V, 85 C the noise estimate is 130.1 uV and the early edge leads by 4.96 ns, and at ff on wcs passives the h3 flip leaves 0.273 LSB, three misses |
 
-At ss_hot code 4095 comes out about 1.2 mV short in the h3 flip and the h4 transfer, for a cause
-not found yet. Every open item is listed in `signoff/pending` with its reason.
+The records of commits 3eca5af and 3b512db, which have the same circuit, were made with only documents and comments changed beside them. The
+excursion and mismatch records are older than the output cycles of commit fc2e872 and have not been
+made again.
+
+Every open item is listed in `signoff/pending` with its reason.
 
 ## Use
 
@@ -146,6 +154,11 @@ The main job, the five codes 0, 4095, 1365, 2048 and 2047 converted by the whole
 typical corner, with both capacitor pairs skewed to epsilon 0.0025:
 
     make fivecode
+
+`signoff sim` exits non-zero when any row that the bench feeds is missed or has no figure.
+`fivecode` also feeds model_agreement, whose model gap it does not print until the model is built,
+so `make fivecode` ends in "make: *** Error 1" even where every printed row is met. Read the rows
+that it prints, not its exit status.
 
 The tests, which CI runs from `.ci/run`:
 
@@ -170,7 +183,7 @@ otherwise.
 
 Other targets: `make budget` prints the error budget, `make converge` reruns the five codes at tt
 and the flip at ss_cold with half the step cap and a third of reltol and records how far each
-figure moves, `make memory` converts words back to back without reset, `make splitjump` converts
+figure moves, `make memory` converts words back to back without reset at tt and ss_hot, `make splitjump` converts
 2730, 2731, 2047 and 2048 with the end points at tt and ss_hot, `make excursion` converts 0 then
 4095, 0 then 2731 and 0 then 3413 at ss_hot and ff_cold, and `make mismatch` converts the five
 codes at tt with the kit's mismatch models on for three samples. Each records its result under
