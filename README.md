@@ -126,10 +126,12 @@ plate are on together (2.6 mV at most). The level shifters hold their last state
 allows, until their clamps act 0.66 ms (ss_hot), 1.3 ms (ff_cold), 7.8 ms (tt) or 1.6 s (ss_cold)
 after vddd is gone.
 
-The five-code runs took 1,457 to 1,591 CPU s in that run, against 1,001 to 1,062 s in the sign-off
-run of commit b3fdaf1 on an unloaded machine. The CPU time of a run depends on the load of the
-machine, and the whole sign-off run of commit 3eca5af took 10,311 CPU s (172 CPU minutes) beside the
-record runs.
+The five-code runs took 1,457 to 1,591 CPU s in that run, and the whole run 10,311 CPU s (172 CPU
+minutes), because the record runs shared the machine. In the sign-off run of `.ci/run` at commit
+01e0fe5, on the same circuit, they took 1,340 to 1,446 CPU s and the whole run 9,374 CPU s (156 CPU
+minutes), within the 200 CPU minutes that let it end within 100 minutes on two cores. Alone on an
+idle machine the five-code run at tt took 1,204 CPU s, at the plan's 1,200 s, against 1,027 to
+1,062 s in the sign-off run of commit b3fdaf1 (`five_code_run_time` in `signoff/pending`).
 
 Records made outside CI, each under `runs/` with the commit that made it, are in the table below.
 
