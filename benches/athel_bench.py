@@ -245,7 +245,9 @@ def measure_lines(measures):
 
 
 def deck(title, stimulus, stop, measures, header, netlist, skew=True, cosim=True, clock=None, probes=(),
-         supplies=None, extra=(), max_step=None, uic=True):
+         supplies=None, extra=(), max_step=None, uic=True, vectors=()):
+    """vectors are (name, expression) pairs defined after the transient for the measures to read;
+    a measure takes no difference of two nodes, so such a difference is a vector of its own."""
     supplies = supplies or supply_ramps()
     default_step, reltol = numerics()
     max_step = max_step or default_step
@@ -292,6 +294,7 @@ def deck(title, stimulus, stop, measures, header, netlist, skew=True, cosim=True
         "save " + " ".join(saved),
         f"tran 20n {stop:.6e} 0 {max_step:.1e}" + (" uic" if uic else ""),
     ]
+    lines += [f"let {name} = {expression}" for name, expression in vectors]
     lines += measure_lines(measures)
     lines += [".endc", ".end", ""]
     text = Deck("\n".join(lines))

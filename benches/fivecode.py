@@ -23,14 +23,14 @@ SETS = {
 }
 JUMPS = [(2730, 2731), (2047, 2048)]
 RESET_CYCLES = 1
+SYNC_CYCLES = 2
+FRAME = 20
+WAVES = "waves.txt"
 # a gate line below this has its nmos off at vcm, and above RESET_ON_V its reset is still on
 GATE_OFF_V = 1.0
 RESET_ON_V = 2.0
 CF_VOLTS = "cf_volts"
 CS_VOLTS = "cs_volts"
-SYNC_CYCLES = 2
-FRAME = 20
-WAVES = "waves.txt"
 
 
 def words_of(codes):
@@ -174,11 +174,9 @@ def main(argv):
     spans = hold_spans(windows, frames, stop)
     wanted = measures(windows, frames, spans, excursions=name == "excursion")
     probes = probe_names()
-    text = deck(f"athel {name} conversion", stimulus, stop, wanted, header, netlist, probes=list(probes))
+    text = deck(f"athel {name} conversion", stimulus, stop, wanted, header, netlist, probes=list(probes),
+                vectors=[(CF_VOLTS, "v(xdut.cfb) - v(xdut.cfa)"), (CS_VOLTS, "v(xdut.csa) - v(xdut.csb)")])
     text = text.replace(".endc", table_commands(WAVES, probes) + "\n.endc")
-    # a measure takes no difference of two nodes, so cf's voltage is a vector of its own
-    text = text.replace("\nmeas tran ", f"\nlet {CF_VOLTS} = v(xdut.cfb) - v(xdut.cfa)\n"
-                                       f"let {CS_VOLTS} = v(xdut.csa) - v(xdut.csb)\nmeas tran ", 1)
     values, cpu = run(text, folder, name)
     require(values, [name for name, _ in wanted], f"the {name} run")
 

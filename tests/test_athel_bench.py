@@ -208,3 +208,26 @@ def test_deck_takes_a_held_supply_extra_lines_and_its_own_step():
     assert "tran 20n 1.000000e+00 0 1.0e-04" in lines
     assert not any(line.startswith("vrst_n") for line in lines)
     assert text.controller is None
+
+
+def test_a_vector_of_two_nodes_is_measured_in_ngspice(tmp_path):
+    circuit = (ROOT / "tests/cases/measure_print.sp").read_text() + "vhalf half 0 pwl(0 0 1u 0.5)\nrhalf half 0 1k\n"
+    lines = [".control", "tran 10n 1u", "let across = v(ramp) - v(half)"]
+    lines += measure_lines([("gap", "find across at=0.5u"), ("gap_back", "find across at=1u")])
+    (tmp_path / "measure_print.sp").write_text(circuit + "\n".join(lines + [".endc", ".end", ""]))
+    run = subprocess.run(["ngspice", "-b", "measure_print.sp"], cwd=tmp_path, capture_output=True, text=True)
+    values = parse(run.stdout + run.stderr)
+    # ramp less half: 0.617284 - 0.25 at 0.5 us and 1.234568 - 0.5 at 1 us; the order of the nodes sets the sign
+    assert values["gap"] == pytest.approx(0.3672839, abs=2e-7)
+    assert values["gap_back"] == pytest.approx(0.7345679, abs=2e-7)
+
+
+def test_deck_defines_its_vectors_after_the_transient_and_before_the_measures():
+    from benches.athel_bench import deck
+    text = deck("t", Stimulus([]), 1e-6, [("left", "find across at=0.5u")], "header.spice", "cells.spice",
+                skew=False, cosim=False, vectors=[("across", "v(xdut.cfb) - v(xdut.cfa)")])
+    lines = text.splitlines()
+    tran = next(i for i, line in enumerate(lines) if line.startswith("tran "))
+    vector = lines.index("let across = v(xdut.cfb) - v(xdut.cfa)")
+    measure = lines.index("meas tran left find across at=0.5u")
+    assert tran < vector < measure
