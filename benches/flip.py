@@ -11,12 +11,11 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches.athel_bench import corner_files, EDGE, PERIOD, Stimulus, clock_edge, clock_source, deck, require, run
-from model.endpoint import IDEAL_LSB, VCM
+from model.endpoint import IDEAL_LSB
 
 # 4095 splits as 0 + 4095: h1 flips DAC1 at 0 V, the largest step (1.2 V down from the preset),
 # and h3 flips DAC2 at 1.8 V (0.6 V up)
 WORD = 4095
-SPLIT = {"h1": 0, "h3": 4095}
 STROBE = 4
 FLIP_CYCLES = {"h1": STROBE + 18, "h3": STROBE + 19}
 LONG_PHASE = 1.25e-6
@@ -34,10 +33,6 @@ EDGE_WINDOW = 50e-9
 TIME_TOLERANCE = 0.2e-9
 
 
-def ideal_sample(name):
-    """The voltage that Cs holds after a flip, V1 or V2."""
-    return SPLIT[name] * IDEAL_LSB
-
 
 def schedule(high_times):
     """Stimulus, each flip's rising clk edge and high time, and the stop time, for one clock."""
@@ -54,8 +49,7 @@ def schedule(high_times):
 
 
 def measures(flips, threshold, long):
-    """ngspice measures of one run; every reading is printed less its ideal value, because echo keeps
-    six digits, 10 uV at 2.4 V."""
+    """ngspice measures of one run; the output's readings only in the stretched one."""
     wanted = []
     for name, (edge, high) in flips.items():
         window = f"from={edge:.6e} to={edge + high + PERIOD / 2:.6e}"
@@ -70,7 +64,7 @@ def measures(flips, threshold, long):
             (f"{name}_gap_time", f"= ({name}_phi1_fall + {name}_gap_end) / 2"),
             (f"{name}_csa", f"find v(xdut.csa) at=$&{name}_gap_time"),
             (f"{name}_csb", f"find v(xdut.csb) at=$&{name}_gap_time"),
-            (f"{name}_sample_offset", f"= {name}_csa - {name}_csb - {ideal_sample(name):.9e}"),
+            (f"{name}_sample", f"= {name}_csa - {name}_csb"),
         ]
     if not long:
         return wanted
@@ -83,13 +77,10 @@ def measures(flips, threshold, long):
         ("lead", "= early_fall - clk_rise"),
     ]
     for name, (edge, high) in flips.items():
-        nominal = VCM + ideal_sample(name)
         wanted += [
             (f"{name}_early", f"= lead + {edge:.6e}"),
             (f"{name}_at_edge", f"find v(vout) at=$&{name}_early"),
             (f"{name}_settled", f"find v(vout) at={edge + high - SETTLED_MARGIN:.6e}"),
-            (f"{name}_at_edge_offset", f"= {name}_at_edge - {nominal:.9e}"),
-            (f"{name}_settled_offset", f"= {name}_settled - {nominal:.9e}"),
         ]
     return wanted
 
@@ -131,18 +122,18 @@ def gap_time(scheduled_fall, clk_fall, phi1_fall, gap_end):
 
 
 def gap_sample(values, flips, run_name):
-    """Cs sample less its ideal value after each flip of one run, read at a checked gap time."""
+    """Cs sample after each flip of one run, read at a checked gap time."""
     where = f"the {run_name} flip run"
     samples = {}
     for name, (edge, high) in flips.items():
-        clk_fall, phi1_fall, phi2_rise, phi2e_rise, read_at, offset = require(
+        clk_fall, phi1_fall, phi2_rise, phi2e_rise, read_at, sample = require(
             values, [f"{name}_clk_fall", f"{name}_phi1_fall", f"{name}_phi2_rise", f"{name}_phi2e_rise",
-                     f"{name}_gap_time", f"{name}_sample_offset"], where)
+                     f"{name}_gap_time", f"{name}_sample"], where)
         expected = gap_time(edge + high, clk_fall, phi1_fall, min(phi2_rise, phi2e_rise))
         if abs(read_at - expected) > TIME_TOLERANCE:
             raise RuntimeError(f"{where} read the {name} sample at {read_at:.6e} s, not at the gap's middle "
                                f"{expected:.6e} s")
-        samples[name] = offset
+        samples[name] = sample
     return samples
 
 
@@ -154,7 +145,7 @@ def figures(normal, long, normal_flips, long_flips):
 
     result = {}
     for name in FLIP_CYCLES:
-        at_edge, settled = require(long, [f"{name}_at_edge_offset", f"{name}_settled_offset"], "the long flip run")
+        at_edge, settled = require(long, [f"{name}_at_edge", f"{name}_settled"], "the long flip run")
         result[f"flip_{name}_lsb"] = settling_lsb(at_edge, settled)
 
     sampled = gap_sample(normal, normal_flips, "normal")

@@ -710,9 +710,9 @@ phi1, not from vout. The flip bench therefore reads, for h1 and h3 of code 4095 
 at the phi1e edge and csa - csb in that gap, and compares each with a second run whose h1 and h3
 high phases last 1.25 us. The two runs go side by side. The gap read sits midway between phi1
 falling and the earlier of phi2 and phi2e rising, found in each run, and the run fails when these
-edges are not within 50 ns of the falling clk edge. Because echo prints six digits (10 uV at 2.4
-V, 0.023 LSB), each reading is printed less its ideal value. The earlier flip figures carried that
-step, so the 0.2048 LSB at ss_hot and the 0.0228 LSB at ss_cold were multiples of it.
+edges are not within 50 ns of the falling clk edge. The earlier flip figures were read from an
+echo of six digits (10 uV at 2.4 V, 0.023 LSB), so the 0.2048 LSB at ss_hot and the 0.0228 LSB at
+ss_cold were multiples of that step (see measure precision).
 
 On commit 9f4d490 (schematic) every corner misses the 0.2 LSB of the row:
 

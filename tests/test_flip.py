@@ -45,7 +45,7 @@ def test_figures_of_the_recorded_runs():
 
 def test_sample_is_the_normal_run_less_the_long_one():
     # equal samples in both runs leave nothing, whatever the ideal value
-    long = edit(LONG, "h1_sample_offset", "0.000219727")
+    long = edit(LONG, "h1_sample", "0.0002197265625")
     assert read(long=long)["sample_h1_lsb"] == pytest.approx(0.0, abs=1e-3)
 
 
@@ -116,9 +116,9 @@ def test_figures_reject_a_misplaced_time(run, name, value):
 
 
 @pytest.mark.parametrize("run, name", [
-    ("normal", "h3_sample_offset"),
+    ("normal", "h3_sample"),
     ("normal", "h1_phi2e_rise"),
-    ("long", "h1_settled_offset"),
+    ("long", "h1_settled"),
     ("long", "lead"),
 ])
 def test_figures_reject_a_missing_measure(run, name):
@@ -170,8 +170,8 @@ def test_measures_read_both_plates_and_the_output_only_when_stretched():
     assert normal["h1_phi1_fall"].startswith("when v(xdut.phi1)=1.5 fall=1")
     assert normal["h3_phi2_rise"].startswith("when v(xdut.phi2)=1.5 rise=1")
     assert normal["h3_csb"] == "find v(xdut.csb) at=$&h3_gap_time"
-    assert normal["h1_sample_offset"] == "= h1_csa - h1_csb - 0.000000000e+00"
-    assert normal["h3_sample_offset"].endswith(f"- {4095 * IDEAL_LSB:.9e}")
-    assert long["h3_settled_offset"].endswith(f"- {0.6 + 4095 * IDEAL_LSB:.9e}")
+    assert normal["h1_sample"] == "= h1_csa - h1_csb" and long["h3_sample"] == "= h3_csa - h3_csb"
+    assert long["h3_at_edge"] == "find v(vout) at=$&h3_early"
+    assert not any("offset" in name for name in list(normal) + list(long))
     settled = float(long["h1_settled"].split("at=")[1])
     assert settled == pytest.approx(clock_edge(22) + LONG_PHASE - 20e-9)
