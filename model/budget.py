@@ -459,13 +459,11 @@ def settling_error(corner, widths, y):
 
 def settling_by_code(corner, widths, codes=SETTLING_CODES):
     """Largest error over the codes and the largest distance from their end-point line, in LSB."""
-    if 0 not in codes or 4095 not in codes:
-        raise ValueError("the end-point line needs codes 0 and 4095")
+    from model.endpoint import endpoint_errors
     errors = {y: settling_error(corner, widths, y) for y in codes}
-    slope = (errors[4095] - errors[0]) / 4095
     largest = max(abs(error) for error in errors.values())
-    endpoint = max(abs(errors[y] - errors[0] - y * slope) for y in codes)
-    return largest / LSB, endpoint / LSB
+    endpoint = endpoint_errors({y: y * LSB + error for y, error in errors.items()})
+    return largest / LSB, max(abs(value) for value in endpoint.values())
 
 
 def supply_table(tail=TAIL_TT):
