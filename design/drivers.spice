@@ -35,6 +35,8 @@ Xcf_in cf_in phi2e e10 e10b vdda vss drivers_or
 Xcf_out cf_out cf_outb phi2 phi2b e10 e10b vdda vss drivers_or2
 Xcf_rst cf_rst phi1 e4 e4b vdda vss drivers_and
 Xpre_out pre_out pre_outb pre preb e10 e10b vdda vss drivers_and2
+* csb's preset gate has a line of its own, so that pre_out keeps its load and still falls ahead of phi1;
+* cs_pre may trail into phi1, where cs_cmr holds csb at vcm as well
 Xcs_pre cs_pre pre e10 e10b vdda vss drivers_and
 
 * estimated wire loads inside the block
