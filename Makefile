@@ -5,7 +5,7 @@ CORNER ?= tt
 VVP := build/ctrl/athel_ctrl_cosim.vvp
 RTL := rtl/athel_ctrl.sv rtl/athel_ctrl_cosim.sv
 
-.PHONY: all test check fivecode memory converge splitjump excursion mismatch crossings budget signoff pending clean
+.PHONY: all test check fivecode memory converge splitjump excursion mismatch crossings codes24 budget signoff pending clean
 
 all: $(VVP)
 
@@ -45,6 +45,9 @@ crossings: all
 	status=0; for bench in loop startup noise flip powerup fivecode; do \
 	  $(PYTHON) benches/record.py --config benches/crossings.toml $$bench ff_hot_low ss_bcs ff_wcs || status=1; \
 	done; exit $$status
+
+codes24: all
+	$(PYTHON) benches/record.py --config benches/codes24.toml codes24 tt
 
 budget:
 	$(PYTHON) -m model.budget

@@ -1,5 +1,6 @@
 """Codes converted by the whole circuit, with both pairs skewed: the five codes each from reset, the
-split jumps each from reset, and the full-scale steps that bound the plate excursions."""
+split jumps each from reset, the full-scale steps that bound the plate excursions, and the 24 codes of
+the record each from reset."""
 
 import math
 import os
@@ -14,12 +15,15 @@ from model.endpoint import summary
 from model.frame import HOLD_CYCLES
 
 CODES = [0, 4095, 1365, 2048, 2047]
+# the end points, 1365 and 2731, and both sides of every major carry, 2^k - 1 and 2^k for k = 2 to 11
+CODES24 = [0, 4095, 1365, 2731] + [code for k in range(2, 12) for code in ((1 << k) - 1, 1 << k)]
 
 # each entry is converted after its own reset; a tuple is converted frame after frame
 SETS = {
     "fivecode": CODES,
     "splitjump": [0, 4095, 2730, 2731, 2047, 2048],
     "excursion": [(0, 4095), (0, 2731), (0, 3413)],
+    "codes24": CODES24,
 }
 JUMPS = [(2730, 2731), (2047, 2048)]
 RESET_CYCLES = 1
@@ -158,6 +162,20 @@ def measures(windows, frames, spans, excursions=False):
     return lines
 
 
+def conversion_deck(name, header, netlist):
+    """The deck of a set, its measures, its words in frame order, its frames and the gate probes."""
+    codes = SETS[name]
+    words = words_of(codes)
+    stimulus, windows, frames, stop = schedule(codes)
+    spans = hold_spans(windows, frames, stop)
+    wanted = measures(windows, frames, spans, excursions=name == "excursion")
+    probes = probe_names()
+    text = deck(f"athel {name} conversion", stimulus, stop, wanted, header, netlist, probes=list(probes),
+                vectors=[(CF_VOLTS, "v(xdut.cfb) - v(xdut.cfa)"), (CS_VOLTS, "v(xdut.csa) - v(xdut.csb)")])
+    text = text.replace(".endc", table_commands(WAVES, probes) + "\n.endc")
+    return text, wanted, words, frames, probes
+
+
 def main(argv):
     name = argv[1] if len(argv) > 1 else "fivecode"
     if name not in SETS:
@@ -168,15 +186,7 @@ def main(argv):
     if not header or not netlist:
         raise SystemExit(f"{name}: SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner header and the cells")
 
-    codes = SETS[name]
-    words = words_of(codes)
-    stimulus, windows, frames, stop = schedule(codes)
-    spans = hold_spans(windows, frames, stop)
-    wanted = measures(windows, frames, spans, excursions=name == "excursion")
-    probes = probe_names()
-    text = deck(f"athel {name} conversion", stimulus, stop, wanted, header, netlist, probes=list(probes),
-                vectors=[(CF_VOLTS, "v(xdut.cfb) - v(xdut.cfa)"), (CS_VOLTS, "v(xdut.csa) - v(xdut.csb)")])
-    text = text.replace(".endc", table_commands(WAVES, probes) + "\n.endc")
+    text, wanted, words, frames, probes = conversion_deck(name, header, netlist)
     values, cpu = run(text, folder, name)
     require(values, [name for name, _ in wanted], f"the {name} run")
 

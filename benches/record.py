@@ -12,7 +12,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches.converge import CONFIG, commit
 
 ROOT = Path(__file__).resolve().parent.parent
-WHOLE_CIRCUIT = {"fivecode", "splitjump", "excursion", "flip", "powerup", "memory"}
+WHOLE_CIRCUIT = {"fivecode", "splitjump", "excursion", "flip", "powerup", "memory", "codes24"}
+CROSSINGS = "benches/crossings.toml"
 
 # what each record is for, and its bound where the plan gives one
 PURPOSE = {
@@ -26,6 +27,9 @@ PURPOSE = {
     "noise": "A crossing corner of benches/crossings.toml.",
     "flip": "A crossing corner of benches/crossings.toml.",
     "powerup": "A crossing corner of benches/crossings.toml.",
+    "codes24": ("0, 4095, 1365 and 2731, and both sides of every major carry (2^k - 1 and 2^k for k = 2 to 11), "
+                "each from reset, from the configuration benches/codes24.toml. Each code's error from the "
+                "end-point line, and the largest."),
     "memory": ("Words back to back without reset, each run from reset: 0, 4095, 4095; 4095, 0, 0; 2048, 4095. "
                "The first frame after each change must match the next refresh frame within 0.1 LSB."),
 }
@@ -102,6 +106,15 @@ def report(bench, corner, command, text, wall, values, samples=None, made_on=Non
     return "\n".join(lines) + "\n", ok
 
 
+def target_of(bench, config, extra):
+    """The make target that makes a record."""
+    if "--samples" in extra:
+        return "mismatch"
+    if Path(config) == Path(CROSSINGS):
+        return "crossings"
+    return bench
+
+
 def main(argv):
     if len(argv) < 3:
         print("usage: record.py BENCH CORNER [CORNER ...] [-- SIGNOFF_SIM_OPTIONS]", file=sys.stderr)
@@ -123,7 +136,7 @@ def main(argv):
     status = 0
     for corner, (command, text, wall, out) in zip(corners, results):
         samples = sample_figures(out, bench, corner) if "--samples" in extra else None
-        target = "crossings" if config != CONFIG else "mismatch" if "--samples" in extra else bench
+        target = target_of(bench, config, extra)
         record, ok = report(bench, corner, command, text, wall, bench_figures(out, bench, corner), samples, made_on,
                             target, log_table(Path(out) / "spec" / bench / corner))
         suffix = "_" + "_".join(option.lstrip("-") for option in extra) if extra else ""

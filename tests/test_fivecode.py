@@ -106,3 +106,52 @@ def test_missing_or_garbled_reset_figures_fail(left, gates, step):
     from benches.fivecode import reset_residues
     with pytest.raises(ValueError):
         reset_residues(left, gates, step, 2.0)
+
+
+def strobed_words(stimulus):
+    """The word on y at each rise of strobe, read back from the stimulus."""
+    def level_at(name, time):
+        return [level for when, level in stimulus.levels[name] if when <= time][-1]
+    rises = [time for time, level in stimulus.levels["strobe"] if level == 1]
+    return [sum(level_at(f"y{bit}", time) << bit for bit in range(12)) for time in rises]
+
+
+def test_codes24_holds_the_end_points_1365_2731_and_both_sides_of_every_major_carry():
+    from benches.fivecode import SETS
+    codes = SETS["codes24"]
+    assert len(codes) == 24 and len(set(codes)) == 24
+    carries = {code for k in range(2, 12) for code in (2 ** k - 1, 2 ** k)}
+    assert set(codes) == {0, 4095, 1365, 2731} | carries
+    assert {3, 4, 2047, 2048} <= set(codes) and 4096 not in codes and 1 not in codes
+    # each code is converted from its own reset
+    assert all(isinstance(code, int) for code in codes)
+
+
+def test_codes24_schedule_strobes_each_code_after_its_own_reset():
+    from benches.fivecode import SETS
+    codes = SETS["codes24"]
+    stimulus, windows, frames, stop = schedule(codes)
+    assert strobed_words(stimulus) == codes
+    resets = [time for time, level in stimulus.levels["rst_n"] if level == 0][1:]
+    assert len(resets) == 24 and len(frames) == 24 and len(windows) == 24
+    for reset, (start, _) in zip(resets, frames):
+        assert 0 < start - reset < 4 * PERIOD
+    assert stop > frames[-1][1]
+
+
+def test_codes24_deck_reads_every_frame_and_runs_the_controller_first():
+    from benches.fivecode import conversion_deck
+    text, wanted, words, frames, probes = conversion_deck("codes24", "/corner/header.spice", "/corner/cells.spice")
+    assert words == [0, 4095, 1365, 2731, 3, 4, 7, 8, 15, 16, 31, 32, 63, 64, 127, 128, 255, 256, 511, 512,
+                     1023, 1024, 2047, 2048]
+    assert [name for name, _ in wanted if name.startswith("vout_")] == [f"vout_{index}" for index in range(24)]
+    assert text.count("meas tran vout_") == 24
+    assert text.splitlines()[0] == "athel codes24 conversion"
+    assert ".include /corner/header.spice" in text and ".include /corner/cells.spice" in text
+    assert text.controller and "d_cosim" in text.controller.lower()
+
+
+def test_an_unknown_set_is_refused():
+    from benches.fivecode import conversion_deck
+    with pytest.raises(KeyError):
+        conversion_deck("codes25", "/corner/header.spice", "/corner/cells.spice")

@@ -51,3 +51,11 @@ def test_a_printed_table_is_kept_in_the_record(tmp_path):
     text, ok = report("memory", "ss_hot", "sim x", "", 60.0, {"memory_worst_lsb": 0.05}, table=table)
     assert ok and "| 0 | 4095 |" in text
     assert log_table(tmp_path / "none") == []
+
+
+def test_each_record_names_the_make_target_that_made_it():
+    from benches.record import target_of
+    assert target_of("codes24", "benches/codes24.toml", []) == "codes24"
+    assert target_of("flip", "benches/crossings.toml", []) == "crossings"
+    assert target_of("fivecode", "signoff/athel.toml", ["--samples", "3", "--seed", "1"]) == "mismatch"
+    assert target_of("splitjump", "signoff/athel.toml", []) == "splitjump"

@@ -188,5 +188,7 @@ and the flip at ss_cold with half the step cap and a third of reltol and records
 figure moves, `make memory` converts words back to back without reset at tt and ss_hot, `make splitjump` converts
 2730, 2731, 2047 and 2048 with the end points at tt and ss_hot, `make excursion` converts 0 then
 4095, 0 then 2731 and 0 then 3413 at ss_hot and ff_cold, and `make mismatch` converts the five
-codes at tt with the kit's mismatch models on for three samples. Each records its result under
-`runs/`.
+codes at tt with the kit's mismatch models on for three samples, and `make codes24` converts 0, 4095,
+1365, 2731 and both sides of every major carry, each from reset, at tt from benches/codes24.toml, which
+adds that one bench to signoff/athel.toml outside signoff/, so CI does not run it. Each records its
+result under `runs/`.
