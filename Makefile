@@ -1,13 +1,27 @@
 SHELL := /bin/bash
 PYTHON ?= python3
 CONFIG := signoff/athel.toml
+CONFIGS := signoff/dac_core.toml signoff/athel.toml
+GDS := build/gds/dac_core.gds
 CORNER ?= tt
 VVP := build/ctrl/athel_ctrl_cosim.vvp
 RTL := rtl/athel_ctrl.sv rtl/athel_ctrl_cosim.sv
 
-.PHONY: all test check fivecode memory converge splitjump excursion mismatch crossings codes24 budget signoff pending clean
+.PHONY: all layout plots test check fivecode memory converge splitjump excursion mismatch crossings codes24 budget signoff pending clean
 
-all: $(VVP)
+all: $(VVP) layout
+
+layout: $(GDS)
+
+# the committed picture of the drawn core
+plots: doc/plots/dac_core_layout.png
+
+$(GDS): design/layout/dac_core.py
+	mkdir -p $(dir $@)
+	$(PYTHON) design/layout/dac_core.py $@
+
+doc/plots/dac_core_layout.png: $(GDS) design/layout/render.py
+	$(PYTHON) design/layout/render.py $< $@
 
 $(VVP): $(RTL)
 	mkdir -p $(dir $@)
@@ -19,8 +33,11 @@ test: all
 check: test
 	@echo "== pending (signoff/pending)"
 	@cat signoff/pending
-	@echo "== signoff run on $$(nproc) cores"
-	TIMEFORMAT='signoff run: wall %R s, cpu %U s user and %S s system'; time signoff run $(CONFIG)
+	@for config in $(CONFIGS); do \
+	  echo "== signoff run $$config on $$(nproc) cores"; \
+	  TIMEFORMAT="signoff run $$config: wall %R s, cpu %U s user and %S s system"; \
+	  time signoff run $$config || exit 1; \
+	done
 
 fivecode: all
 	signoff sim $(CONFIG) fivecode --corner $(CORNER)
@@ -53,7 +70,7 @@ budget:
 	$(PYTHON) -m model.budget
 
 signoff: all
-	signoff run $(CONFIG)
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 pending:
 	@cat signoff/pending

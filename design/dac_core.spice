@@ -41,8 +41,4 @@ xpf1 top1 flipb vout vdda sg13_hv_pmos w=6u l=0.4u
 xnf2 top2 flip vout vss sg13_hv_nmos w=2u l=0.45u
 xpf2 top2 flipb vout vdda sg13_hv_pmos w=6u l=0.4u
 
-* estimated plate and wire loads
-cwt1 top1 vss 30f
-cwt2 top2 vss 30f
-cwb bot vss 25f
 .ends dac_core
