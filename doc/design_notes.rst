@@ -767,3 +767,83 @@ ngspice's ``echo`` rounds a vector to 6 significant digits whatever ``numdgt`` s
 above 1 V. The whole-circuit benches now ``print`` each measure at 15 digits. A ``meas`` result is
 itself stored to 7 significant digits (a 1 uV step at 2.4 V, 0.002 LSB), and a ``let`` figure in
 full, so the five-code errors and the hold moves carry no print step larger than 0.002 LSB.
+
+Drawn DAC core
+--------------
+
+The first drawing of the core, which was not committed, placed the S1 pair beside the plate
+switches. The s1 gate stub ran beside top1's stub only and the s1b stub beside top2's, so that in
+signoff's extraction s1 coupled 0.45 fF into top1 against 0.03 fF into top2, and s1b the other way
+round. Every S1 edge put about 1.3 fC of opposite sign on the two plates, and the five codes missed
+at tt (1365 at -1.90 LSB, 2047 at -1.75 LSB, a scratch run). s1b also ran beside the summing
+node's track (0.94 fF) and moved the held output by 4.5 LSB. The switch strip was drawn again as
+the mirror image of itself about the array's axis, with S1's nmos and pmos lying on the axis and
+their gates contacted at both ends, and the summing node leaving at the far end of the strip.
+
+The new drawing met four more failures, each read from the coupling capacitances of
+``signoff extract signoff/dac_core.toml dac_core``:
+
+- The pieces of the metal5 shields between the plate taps floated. Each coupled 7.6 fF to one plate
+  and 4.0 fF to the other, which gave 2.26 fF from top1 to top2. A metal4 vss line now runs under
+  each channel shield with a via to every piece, and a shield stands in every gap of the row.
+- The via stacks of S1's two plates faced each other across the gate, 0.38 um apart on every
+  metal (0.70 fF from top1 to top2). Each plate now leaves its switch at the far end of its strip,
+  which leaves 0.22 fF, mostly the switches' own strips.
+- The tracks ended where their last switch was, so the straps of top1 crossed the s1 track where
+  those of top2 did not (s1 to top1 0.28 fF, to top2 0.19 fF). Every track now runs past all of the
+  S1 plate straps, and no toggling line differs by more than 0.02 fF between the plates.
+- vout ran in the track bundle beside the charging gate lines (1.37 fF from c1refb and from c2refb,
+  0.70 fF from sstar at the connectors), and the held output moved by 9 to 11 LSB. vout now runs
+  outside the bundle behind a vss track, next to the flip switches, and is joined past the end of
+  every other track under a dummy unit. No gate line couples more than 0.01 fF into it.
+
+With these the pair bench reads an epsilon of -0.0032 to -0.0039% over the four corners (the row allows 0.1%), but the five
+codes on the extracted core (scratch runs of the layout of commit 2dff1b3, with KLU) give 0.86,
+0.92, 0.87 and 2.20 LSB at tt, ss_hot, ss_cold and ff_cold, against 0.33 to 0.44 LSB on the
+schematic with estimated loads, and the held output moves by 0.47 to 0.60 LSB. The errors of
+1365, 2047 and 2048 are all negative. The extraction was edited, one group of couplings taken out
+at a time, and the five codes run again at ff_cold (scratch copies of commit 2dff1b3, eight runs
+sharing the machine):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Extraction at ff_cold
+     - 1365, 2048, 2047 (LSB)
+     - Held output move (LSB)
+   * - As extracted
+     - -2.20, -1.15, -1.44
+     - 0.60
+   * - Without bot's couplings to gate lines
+     - -2.28, -1.22, -1.51
+     - 0.60
+   * - Without top1 to top2
+     - -2.13, -1.15, -1.28
+     - 0.60
+   * - Without the plates' couplings to gate lines
+     - -2.27, -1.21, -1.50
+     - 0.60
+   * - Without the plates' couplings to vout, vdda and vref
+     - -1.14, -1.06, -1.17
+     - 0.33
+   * - With bot to vss cut from 40 fF to 25 fF
+     - -2.18, -1.12, -1.40
+     - 0.60
+   * - Without the summing node's couplings
+     - -2.26, -1.19, -1.47
+     - 0.62
+   * - Only the capacitances to vss kept
+     - +0.23, -0.02, +0.02
+     - 0.05
+   * - Schematic with no wire loads
+     - +0.84, +1.04, +1.10
+     - 0.06
+
+The capacitances to vss help, and the couplings between signal nets do the harm, the largest
+share through the 0.73 fF from each plate to vout. Of that, 0.52 fF lies across the flip switches'
+own strips (an extraction with nf1 and pf1 left out keeps 0.21 fF). The likely path, not yet read node by
+node, is that vout moves in the preset and flip of h1 while DAC2 holds its result on its plates,
+and that every edge of the plates of the next conversion kicks the held output. Plate capacitance against plate voltage, with every
+switch off, varies by 0.17 fF over 0 to 1.8 V with or without the junction areas of the
+extraction, so junctions are not the cause. The remaining couplings are not yet split further,
+and no mend has been drawn, so five_code_error at ff_cold and hold_move stand in the pending list.

@@ -26,6 +26,8 @@ finding whose run is not built yet says so and stands in ``signoff/pending``.
        converts 0 then 4095, 0 then 2731 and 0 then 3413 frame after frame (commit b5a305f,
        runs/excursion_*.md): every plate stays within -0.16 to 2.53 V at ss_hot and -0.24 to
        2.56 V at ff_cold, and the summing node within -0.13 to 1.48 V and -0.24 to 1.50 V.
+       These records are of the schematic core. ``fivecode`` runs on the extracted core, but
+       ``make excursion`` has not been run on it (``signoff/pending``).
    * - R2
      - With registers on one clock edge the next step's enable reaches a switch while its own phase
        is still active, so at code 2048 a vref and a vss gate of one DAC overlap.
@@ -45,7 +47,8 @@ finding whose run is not built yet says so and stands in ``signoff/pending``.
      - ``make memory`` (0, 4095, 4095, 0, 0 and 2048, 4095 without reset, each first frame
        against the next refresh frame within 0.1 LSB). Recorded at tt and ss_hot on commit
        3eca5af: up to 0.071 and 0.034 LSB after a full-scale change (0.091 LSB at tt on commit
-       461cac0, where ss_hot was not run, see R14).
+       461cac0, where ss_hot was not run, see R14). These records are of the schematic core, and
+       ``make memory`` has not been run on the extracted core (``signoff/pending``).
    * - R4
      - The tail current that a beta multiplier gives at ss_cold slews too slowly for the 1.74 V h1
        step before the preset, leaving 77 LSB.
@@ -100,7 +103,8 @@ finding whose run is not built yet says so and stands in ``signoff/pending``.
      - serious
      - Cf's input plate and Cs's right plate leave the summing node on phi2e, before the preset
        window opens after phi2 falls.
-     - ``make memory``, words converted back to back without reset, as for R3.
+     - ``make memory``, words converted back to back without reset, as for R3, not yet run on
+       the extracted core.
    * - R11
      - Codes 2730 and 2731 split as 1365 + 1365 and 0 + 2731, so the h1 step grows from 0.6 V to
        1.2 V and nearly all of the settling allocation appears as DNL. The model leaves settling

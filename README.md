@@ -121,12 +121,24 @@ same lines.
 | bot | topmetal2 strap | s1, s1b, sstar, flip, flipb | metal4 connector |
 | sum | metal1 | c1ref, c1refb, c1gnd, c2ref, c2refb, c2gnd | metal3 track |
 
+The core is 332 um by 79 um, 26,090 um² (`dac_core.area_um2` from `signoff run
+signoff/dac_core.toml`, layout of commit 2dff1b3). Its extraction gives each plate 89 fF to vss,
+bot 40 fF to vss and 6.6 fF to each plate, and 0.22 fF from top1 to top2. The pair bench reads an
+epsilon of -0.0032 to -0.0039% over the four corners on the extracted core, within the 0.1% of its
+row.
+
+On the extracted core the five codes give 0.86, 0.92, 0.87 and 2.20 LSB at tt, ss_hot, ss_cold and
+ff_cold, and the held output moves by 0.47 to 0.60 LSB (scratch `signoff sim` runs of the layout of
+commit 2dff1b3). ff_cold and the held output miss. The design notes (drawn DAC core) trace both to
+couplings between the plates and vout, and both stand in `signoff/pending`.
+
 ## Results
 
 Every figure below is from the schematic (transistors with estimated wire loads and junction
 areas) unless it says model, and was printed by a full `signoff run signoff/athel.toml` on a clean
 clone of commit 3eca5af (eight cores, one thread for each simulation, with the record runs below
-sharing the machine, so its CPU times are high). Nothing is extracted from a layout yet.
+sharing the machine, so its CPU times are high), before the core was drawn. Since then every
+whole-circuit run simulates the extracted core (see Layout above).
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit | Source |
 |---|---|---|---|---|---|---|
