@@ -237,11 +237,9 @@ class Device:
 
     def __init__(self, drawing, kind, width, length):
         self.drawing = drawing
-        self.width = width
         self.cell = drawing.pcell(kind, w=f"{width}u", l=f"{length}u")
         self.gate = (0.34, 0.34 + length)
         self.right = 0.9 if kind == "nmosHV" else 0.85
-        self.diffusion = self.right + 0.23
 
 
 def plate_switch(mirror, x, width, length, kind, gate_net, out_net):
@@ -266,10 +264,10 @@ def plate_switch(mirror, x, width, length, kind, gate_net, out_net):
 
     plate_y = y + width - 0.2
     mirror.stack(x + 0.15, plate_y, "metal1", "metal5")
-    return gate_x, out_x
+    return out_x
 
 
-def axis_switch(drawing, x, width, length, kind, gate_track, plate=True):
+def axis_switch(drawing, x, width, length, kind, gate_track):
     """A shared switch lying along the axis, gate on the axis, contacted at both ends."""
     device = Device(drawing, kind, width, length)
     centre = sum(device.gate) / 2
@@ -301,12 +299,9 @@ def draw_strip(drawing):
         (-17.5, 2.0, 0.45, "nmosHV", "ref", "vref"),
         (-20.5, 0.5, 0.45, "nmosHV", "gnd", "vss"),
     ]
-    reach = {}
     first = {}
     for x, width, length, kind, gate_net, out_net in switches:
-        gate_x, out_x = plate_switch(mirror, x, width, length, kind, gate_net, out_net)
-        reach[gate_net] = max(reach.get(gate_net, -99.0), gate_x)
-        reach[out_net] = max(reach.get(out_net, -99.0), out_x)
+        out_x = plate_switch(mirror, x, width, length, kind, gate_net, out_net)
         first[out_net] = min(first.get(out_net, 99.0), out_x)
         mirror.box("metal5", x - 0.2, DEVICE_Y + width, x + 0.5, BUS[1])
 
@@ -317,7 +312,6 @@ def draw_strip(drawing):
         drawing.place(tap, -12.0, sign * (DEVICE_Y + 1.5), mirror=sign < 0)
     mirror.box("metal1", -11.65, TRACK["vdda"] - 0.2, -11.35, DEVICE_Y + 2.0)
     mirror.stack(-11.5, TRACK["vdda"], "metal1", "metal3")
-    reach["vdda"] = -11.5
 
     # substrate tap of the plate switches
     ptap = drawing.pcell("ptap1", w="1u", l="2u")
