@@ -648,7 +648,8 @@ The wide sampling gates raised the noise estimate by about 5 uV and the narrow o
 sample of h1 0.86 LSB short at ss_hot (see the Cs sampling branch below), so the sampling gates sit
 between the two. ``make splitjump`` at ss_hot now steps by 0.98 LSB (2730 to 2731) and 1.00 LSB
 (2047 to 2048), and ``make memory`` at ss_hot leaves every first frame within 0.034 LSB of its
-refresh frame.
+refresh frame. These figures are of the schematic core. On the drawn core ``make memory`` fails
+(see the design review, R3).
 
 Crossing corners
 ----------------

@@ -47,8 +47,10 @@ finding whose run is not built yet says so and stands in ``signoff/pending``.
      - ``make memory`` (0, 4095, 4095, 0, 0 and 2048, 4095 without reset, each first frame
        against the next refresh frame within 0.1 LSB). Recorded at tt and ss_hot on commit
        3eca5af: up to 0.071 and 0.034 LSB after a full-scale change (0.091 LSB at tt on commit
-       461cac0, where ss_hot was not run, see R14). These records are of the schematic core, and
-       ``make memory`` has not been run on the extracted core (``signoff/pending``).
+       461cac0, where ss_hot was not run, see R14). These figures are of the schematic core. On the
+       extracted core the record fails: the first frame after a full-scale change misses its
+       refresh frame by far more than 0.1 LSB, because each top plate couples to vout, and a reset
+       does not clear it (``signoff/pending``).
    * - R4
      - The tail current that a beta multiplier gives at ss_cold slews too slowly for the 1.74 V h1
        step before the preset, leaving 77 LSB.
@@ -103,8 +105,8 @@ finding whose run is not built yet says so and stands in ``signoff/pending``.
      - serious
      - Cf's input plate and Cs's right plate leave the summing node on phi2e, before the preset
        window opens after phi2 falls.
-     - ``make memory``, words converted back to back without reset, as for R3, not yet run on
-       the extracted core.
+     - ``make memory``, words converted back to back without reset, as for R3. Its figures are of
+       the schematic core; on the extracted core the record fails, as for R3 (``signoff/pending``).
    * - R11
      - Codes 2730 and 2731 split as 1365 + 1365 and 0 + 2731, so the h1 step grows from 0.6 V to
        1.2 V and nearly all of the settling allocation appears as DNL. The model leaves settling
@@ -341,7 +343,7 @@ f2a6693), against the plan's output cycles.
      - 4 um reset gates, a 7 ns time constant at ss_hot (``make budget``).
      - ``fivecode`` prints the Cf voltage at the falling clk edge of every h1, with the reset still
        on (``cf_residue_lsb``), and row ``cf_reset_residue`` holds it within 0.05 LSB at every
-       corner: 0.0000 LSB at every corner in the sign-off run of commit 3eca5af (1.5 to 1.9 mV, about 4 LSB, at ss_hot before). ``make memory`` at tt and ss_hot (commit 3eca5af): first frames within 0.071 and 0.034 LSB of their refresh frames.
+       corner: 0.0000 LSB at every corner in the sign-off run of commit 3eca5af (1.5 to 1.9 mV, about 4 LSB, at ss_hot before). ``make memory`` at tt and ss_hot (commit 3eca5af): first frames within 0.071 and 0.034 LSB of their refresh frames on the schematic core; on the extracted core the record fails (see R3).
    * - R15
      - csb floats during the preset and rides up with csa, so Cs holds about 9 mV. When phi1
        starts, csb is pulled 1.2 V down to vcm, which drags vout from 1.80 to 1.57 V and the

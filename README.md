@@ -129,8 +129,10 @@ row.
 
 On the extracted core the five codes give 0.86, 0.92, 0.87 and 2.20 LSB at tt, ss_hot, ss_cold and
 ff_cold, and the held output moves by 0.47 to 0.60 LSB (scratch `signoff sim` runs of the layout of
-commit 2dff1b3). ff_cold and the held output miss. The design notes (drawn DAC core) trace both to
-couplings between the plates and vout, and both stand in `signoff/pending`.
+commit 2dff1b3). In the five codes, ff devices at 3.6 V miss at 85 C as well as at -20 C (ff_cold),
+and the held output misses at every corner. The design notes (drawn DAC core) trace the miss at
+ff_cold and the held output's to couplings between the plates and vout, and both rows stand in
+`signoff/pending`.
 
 ## Results
 
@@ -185,7 +187,7 @@ Records made outside CI, each under `runs/` with the commit that made it, are in
 | Record | Make target, commit | Figures |
 |---|---|---|
 | split jumps, 2730 to 2731 and 2047 to 2048 | `make splitjump`, 3eca5af | steps of 0.91 and 0.98 LSB at tt, 0.98 and 1.00 LSB at ss_hot, against 1 ± 0.3 LSB |
-| words back to back without reset | `make memory`, 3eca5af | first frames within 0.071 LSB (tt) and 0.034 LSB (ss_hot) of their refresh frames (0.1) |
+| words back to back without reset | `make memory`, 3eca5af | first frames within 0.071 LSB (tt) and 0.034 LSB (ss_hot) of their refresh frames (0.1). On the drawn core this record fails: the first frame after a full-scale change misses its refresh frame by far more than 0.1 LSB, because each top plate couples to vout, and a reset does not clear it. The figures are of the schematic core. |
 | half the step cap and a third of reltol | `make converge`, 3b512db | five codes at tt move by at most 0.017 LSB, the flip at ss_cold by 0.0025 LSB (0.05) |
 | crossing corners | `make crossings`, 3eca5af | every block works, five codes within 0.07 to 0.38 LSB, flip within 0.11 LSB, early edge 5.54 ns at ff, 3.0 V, 85 C; misses: noise 134.0 uV there and 122.3 uV at ss on bcs passives, held vout moves 0.21 LSB at ff, 3.0 V, 85 C |
 | full-scale steps, plate extremes | `make excursion`, b5a305f | -0.16 to 2.53 V at ss_hot, -0.24 to 2.56 V at ff_cold |
