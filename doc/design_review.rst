@@ -49,8 +49,7 @@ finding whose run is not built yet says so and stands in ``signoff/pending``.
        3eca5af: up to 0.071 and 0.034 LSB after a full-scale change (0.091 LSB at tt on commit
        461cac0, where ss_hot was not run, see R14). These figures are of the schematic core. On the
        extracted core the record fails: the first frame after a full-scale change misses its
-       refresh frame by far more than 0.1 LSB, because each top plate couples to vout, and a reset
-       does not clear it (``signoff/pending``).
+       refresh frame by far more than 0.1 LSB (``signoff/pending``).
    * - R4
      - The tail current that a beta multiplier gives at ss_cold slews too slowly for the 1.74 V h1
        step before the preset, leaving 77 LSB.
@@ -105,8 +104,8 @@ finding whose run is not built yet says so and stands in ``signoff/pending``.
      - serious
      - Cf's input plate and Cs's right plate leave the summing node on phi2e, before the preset
        window opens after phi2 falls.
-     - ``make memory``, words converted back to back without reset, as for R3. Its figures are of
-       the schematic core; on the extracted core the record fails, as for R3 (``signoff/pending``).
+     - ``make memory``, words converted back to back without reset, as for R3: its figures are of
+       the schematic core, and on the extracted core the record fails (``signoff/pending``).
    * - R11
      - Codes 2730 and 2731 split as 1365 + 1365 and 0 + 2731, so the h1 step grows from 0.6 V to
        1.2 V and nearly all of the settling allocation appears as DNL. The model leaves settling
